@@ -1,0 +1,28 @@
+genbq startup: enable with the input at mid-rail, output sampled at the end of every p1
+.include ../netlist/genbq.spice
+.include trim_codes.spice
+
+* SUPPLY, MID-RAIL AND CLOCK
+vsupply vdd 0 {vdd}
+vmidref midref 0 0.9
+rmid midref vmid 1k
+vclk clksource 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
+rclk clksource clk 100
+ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
+ren ensource en 100
+rsource midref vin 10k
+
+* DEVICE AND NEXT STAGE
+xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_trim2 q_trim1 q_trim0 genbq
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save en vout xdut.p1
+tran 5u 4m
+rusage totaltime
+let p1 = v(xdut.p1)
+wrdata startup.data en vout p1
+.endc
+.end

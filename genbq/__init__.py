@@ -1,0 +1,1 @@
+"""genbq: models, sizing and measurement code of the switched-capacitor bandpass biquad."""

@@ -1,0 +1,173 @@
+"""Measurements on sampled records of the biquad: end-of-p1 sampling, H(z) fit, DFT and settle time."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .filter import bandpass_figures, response
+
+
+class MeasureError(ValueError):
+    """A record that can't give the figure asked of it."""
+
+
+# RECORDS
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no vector names in its first line")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} is cut off or its rows differ from its header")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path} holds a value that is not finite, or time runs backwards")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks the vectors {', '.join(missing)}")
+    return {name: columns[name.lower()] for name in ["time", *names]}
+
+
+# EDGES AND SAMPLING
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in the given direction, interpolated linearly."""
+    above = signal > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    first, second = signal[index], signal[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def sample(time, signal, instants):
+    """Signal at the given instants, interpolated linearly."""
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("a sampling instant lies outside the record")
+    return np.interp(instants, time, signal)
+
+
+# H(z) FIT
+
+def fit_biquad(x, y):
+    """Least-squares fit of y[n] = -a1 y[n-1] - a2 y[n-2] + b (x[n-1] - x[n-2]) + c.
+
+    This is the structure of the realised LDI biquad, K z^-1 (1 - z^-1) / (1 + a1 z^-1 + a2 z^-2),
+    with a constant for the offsets. The whole record is used, transients included.
+    Returns (numerator, denominator, constant, residual).
+    """
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(y) < 12:
+        raise MeasureError("the fit needs at least 12 matched samples of input and output")
+    rows = np.column_stack([-y[1:-1], -y[:-2], x[1:-1] - x[:-2], np.ones(len(y) - 2)])
+    target = y[2:]
+    if np.linalg.matrix_rank(rows) < 4:
+        raise MeasureError("the record does not excite the biquad (rank-deficient fit)")
+    (a1, a2, b, c), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    residual = target - rows @ np.array([a1, a2, b, c])
+    return np.array([0.0, b, -b]), np.array([1.0, a1, a2]), float(c), residual
+
+
+def tone_figures(x, y, clock_hz):
+    """f0 in Hz, Q and peak gain in dB of the H(z) fitted to the sampled record."""
+    numerator, denominator, _, _ = fit_biquad(x, y)
+    try:
+        return bandpass_figures(numerator, denominator, clock_hz)
+    except ValueError as error:
+        raise MeasureError(f"the fitted response is no bandpass ({error})") from None
+
+
+# SPECTRA
+
+def tone_amplitude(samples, frequency_hz, clock_hz):
+    """Complex amplitude of a sinusoid at frequency_hz in a record, by least squares with a constant."""
+    samples = np.asarray(samples, dtype=float)
+    n = np.arange(len(samples))
+    phase = 2 * np.pi * frequency_hz / clock_hz * n
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(len(n))])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return complex(cosine, -sine)
+
+
+def aliased(frequency_hz, clock_hz):
+    """Where a sampled tone appears between 0 and half the clock."""
+    folded = math.fmod(frequency_hz, clock_hz)
+    return clock_hz - folded if folded > clock_hz / 2 else folded
+
+
+def thd_dbc(x, y, tone_hz, clock_hz, harmonics=5):
+    """THD of the output in dBc while a tone drives the biquad, transients included.
+
+    The linear part, transients too, is removed by the H(z) fit. Its equation error is the
+    output's distortion d filtered by the fit's denominator A(z), so each harmonic found in
+    the error is divided by |A| at its (aliased) frequency. The fundamental is the steady
+    state, |H| at the tone times the input's amplitude.
+    """
+    numerator, denominator, _, residual = fit_biquad(x, y)
+    fundamental = abs(response(numerator, denominator, tone_hz, clock_hz)) * abs(tone_amplitude(x, tone_hz, clock_hz))
+    if fundamental <= 0:
+        raise MeasureError("the record holds no fundamental")
+    power = 0.0
+    for order in range(2, harmonics + 1):
+        frequency = aliased(order * tone_hz, clock_hz)
+        if min(abs(frequency - tone_hz), frequency, clock_hz / 2 - frequency) < clock_hz / len(y):
+            raise MeasureError(f"harmonic {order} aliases onto the tone or a band edge")
+        error = tone_amplitude(residual, frequency, clock_hz)
+        a = abs(response(np.array([1.0]), denominator, frequency, clock_hz))
+        power += (abs(error) * a) ** 2
+    return 10 * np.log10(max(power, 1e-30) / fundamental ** 2)
+
+
+def dft_bin(samples, bin_index):
+    """Complex DFT of a coherent record at one bin, scaled to the tone's amplitude."""
+    samples = np.asarray(samples, dtype=float)
+    n = np.arange(len(samples))
+    return 2 / len(samples) * np.sum(samples * np.exp(-2j * np.pi * bin_index * n / len(samples)))
+
+
+def rejection_db(x, y, wanted_bin, unwanted_bin):
+    """Gain at the wanted bin over gain at the unwanted bin, in dB, from a coherent record."""
+    if wanted_bin == unwanted_bin or not 0 < wanted_bin < len(y) / 2 or not 0 < unwanted_bin < len(y) / 2:
+        raise MeasureError("the two bins must differ and lie between 0 and half the record")
+    gains = []
+    for index in (wanted_bin, unwanted_bin):
+        source = abs(dft_bin(x, index))
+        if source < 1e-9:
+            raise MeasureError(f"the input has no tone at bin {index}")
+        gains.append(abs(dft_bin(y, index)) / source)
+    if gains[1] <= 0:
+        raise MeasureError("the output has nothing at the unwanted bin")
+    return 20 * np.log10(gains[0] / gains[1])
+
+
+# SETTLING
+
+def settle_time(times, values, band, final_from):
+    """Time of the first sample of the last run of samples within band of the final value.
+
+    The final value is the mean of the samples at or after final_from. Returns
+    (settle instant, final value). A record that ends outside the band fails.
+    """
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("the settle time needs matched times and values")
+    tail = times >= final_from
+    if tail.sum() < 2 or tail.all():
+        raise MeasureError("the window for the final value must hold the last samples, and not all of them")
+    final = float(values[tail].mean())
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if len(outside) == 0:
+        return float(times[0]), final
+    last = outside[-1]
+    if last == len(values) - 1 or times[last + 1] >= final_from:
+        raise MeasureError("the record is not settled before the window of its final value")
+    return float(times[last + 1]), final

@@ -1,0 +1,191 @@
+import numpy as np
+import pytest
+from scipy.signal import lfilter
+
+from genbq import measure
+from genbq.filter import CLOCK_HZ, bandpass_figures, realised
+
+
+def plan_filter():
+    return realised(2.383, 1.323, 1.323, 0.303)
+
+
+def gated_tone(count=80, stop=52, amplitude=0.02, hz=3400.0):
+    n = np.arange(count)
+    x = amplitude * np.sin(2 * np.pi * hz / CLOCK_HZ * n + 0.3)
+    x[stop:] = 0.0
+    return x
+
+
+# FILTER
+
+def test_plan_coefficients_give_the_plan_figures():
+    f0, q, gain = bandpass_figures(*plan_filter())
+    assert f0 == pytest.approx(3400.3, abs=0.5)
+    assert q == pytest.approx(5.00, abs=0.01)
+    assert gain == pytest.approx(20.00, abs=0.01)
+
+
+def test_unstable_filter_is_refused():
+    with pytest.raises(ValueError):
+        bandpass_figures(np.array([0, 1.0, -1.0]), np.array([1.0, -1.0, 1.2]))
+
+
+# EDGES
+
+def test_crossings_find_each_edge_in_its_direction():
+    time = np.linspace(0, 1e-3, 10001)
+    wave = np.sin(2 * np.pi * 2000 * time)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    rising = measure.crossings(time, wave, 0.5, rising=True)
+    assert falling == pytest.approx([0.25e-3, 0.75e-3], abs=1e-8)
+    assert rising == pytest.approx([1 / 12 * 0.5e-3, 0.5e-3 + 1 / 12 * 0.5e-3], abs=1e-8)
+
+
+def test_sampling_outside_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+# H(z) FIT
+
+def test_fit_recovers_the_plan_filter_with_offset_and_transient():
+    numerator, denominator = plan_filter()
+    x = gated_tone()
+    y = lfilter(numerator, denominator, x) + 0.9 + 1.7e-3
+    f0, q, gain = measure.tone_figures(x + 0.9, y, CLOCK_HZ)
+    assert f0 == pytest.approx(3400.3, abs=0.5)
+    assert q == pytest.approx(5.00, abs=0.01)
+    assert gain == pytest.approx(20.00, abs=0.01)
+
+
+def test_fit_sees_a_halved_gain():
+    numerator, denominator = plan_filter()
+    x = gated_tone()
+    y = lfilter(numerator / 2, denominator, x)
+    assert measure.tone_figures(x, y, CLOCK_HZ)[2] == pytest.approx(20.00 - 6.02, abs=0.01)
+
+
+def test_fit_with_input_and_output_swapped_is_no_bandpass_of_the_plan():
+    numerator, denominator = plan_filter()
+    x = gated_tone()
+    y = lfilter(numerator, denominator, x)
+    try:
+        f0, q, gain = measure.tone_figures(y, x, CLOCK_HZ)
+    except measure.MeasureError:
+        return
+    assert abs(gain - 20.0) > 3 or abs(q - 5.0) > 1
+
+
+def test_fit_refuses_a_record_without_excitation():
+    with pytest.raises(measure.MeasureError):
+        measure.fit_biquad(np.zeros(40), np.full(40, 0.9))
+
+
+def test_fit_refuses_a_short_record():
+    with pytest.raises(measure.MeasureError):
+        measure.fit_biquad(np.ones(5), np.ones(5))
+
+
+# DISTORTION
+
+def test_thd_recovers_known_harmonics_at_the_output():
+    numerator, denominator = plan_filter()
+    x = gated_tone(count=52, stop=52)
+    linear = lfilter(numerator, denominator, x)
+    n = np.arange(len(x))
+    fundamental = 0.2
+    second = fundamental * 10 ** (-50 / 20)
+    third = fundamental * 10 ** (-55 / 20)
+    distortion = second * np.cos(2 * np.pi * 6800 / CLOCK_HZ * n + 1) + third * np.cos(2 * np.pi * 10200 / CLOCK_HZ * n)
+    measured = measure.thd_dbc(x, linear + distortion, 3400, CLOCK_HZ)
+    # the fundamental is |H(3400)| x 20 mV, close to 0.2 V
+    steady = abs(np.sum(numerator * np.exp(-2j * np.pi * 3400 / CLOCK_HZ * np.arange(3)))
+                 / np.sum(denominator * np.exp(-2j * np.pi * 3400 / CLOCK_HZ * np.arange(3)))) * 0.02
+    expected = 10 * np.log10((second ** 2 + third ** 2) / steady ** 2)
+    assert measured == pytest.approx(expected, abs=1.0)
+
+
+def test_thd_of_a_linear_record_is_far_below_the_row():
+    numerator, denominator = plan_filter()
+    x = gated_tone(count=52, stop=52)
+    assert measure.thd_dbc(x, lfilter(numerator, denominator, x), 3400, CLOCK_HZ) < -100
+
+
+def test_aliasing_folds_harmonics_into_the_first_band():
+    assert measure.aliased(10200, CLOCK_HZ) == pytest.approx(5800)
+    assert measure.aliased(13600, CLOCK_HZ) == pytest.approx(2400)
+    assert measure.aliased(6800, CLOCK_HZ) == pytest.approx(6800)
+
+
+# SELECTION
+
+def test_rejection_reads_gains_at_both_bins_and_their_order():
+    n = np.arange(80)
+    x = 0.02 * np.sin(2 * np.pi * 17 * n / 80) + 0.02 * np.sin(2 * np.pi * 8 * n / 80)
+    y = 0.2 * np.sin(2 * np.pi * 17 * n / 80 + 1) + 0.025 * np.sin(2 * np.pi * 8 * n / 80 - 0.4) + 0.9
+    assert measure.rejection_db(x, y, 17, 8) == pytest.approx(20 * np.log10(8), abs=1e-6)
+    assert measure.rejection_db(x, y, 8, 17) == pytest.approx(-20 * np.log10(8), abs=1e-6)
+
+
+def test_rejection_needs_a_tone_at_each_bin():
+    n = np.arange(80)
+    x = 0.02 * np.sin(2 * np.pi * 17 * n / 80)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(x, x, 17, 8)
+
+
+# SETTLING
+
+def test_first_order_step_settles_to_five_percent_in_three_time_constants():
+    tau = 10e-6
+    times = np.arange(0, 200e-6, 0.01e-6)
+    values = 1 - np.exp(-times / tau)
+    settled, final = measure.settle_time(times, values, 0.05, 150e-6)
+    assert final == pytest.approx(1.0, abs=1e-6)
+    assert settled == pytest.approx(tau * np.log(20), abs=0.02e-6)
+
+
+def test_ringing_step_counts_from_its_last_entry():
+    times = np.arange(0, 1e-3, 1e-6)
+    values = 1 - np.exp(-times / 100e-6) * np.cos(2 * np.pi * 20e3 * times)
+    settled, _ = measure.settle_time(times, values, 0.05, 0.9e-3)
+    outside = np.abs(values - 1) > 0.05
+    assert settled == pytest.approx(times[np.nonzero(outside)[0][-1] + 1])
+    # the envelope reaches 5 % at 300 us; the first entry into the band is far earlier
+    assert 250e-6 < settled < 300e-6
+    assert times[np.nonzero(~outside)[0][0]] < 50e-6
+
+
+def test_settle_time_fails_when_the_record_is_not_settled():
+    times = np.arange(0, 1e-3, 1e-6)
+    values = np.where(times > 0.95e-3, 1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.002, 0.5e-3)
+
+
+# RECORDS
+
+def test_read_table_reads_named_columns(tmp_path):
+    path = tmp_path / "r.data"
+    path.write_text(" time src vout\n 0 1 2\n 1e-6 1.5 2.5\n 2e-6 2 3\n")
+    record = measure.read_table(path, ["vout", "src"])
+    assert list(record["vout"]) == [2, 2.5, 3]
+
+
+@pytest.mark.parametrize("text", ["", " time src\n 0 1\n 1 x\n 2 3\n", " time src\n 0 1\n 1 2\n", " src time\n 0 1\n 1 2\n 2 3\n",
+                                  " time src\n 0 1\n 1\n 2 3\n", " time src\n 0 1\n 2 2\n 1 3\n"])
+def test_read_table_refuses_a_garbled_record(tmp_path, text):
+    path = tmp_path / "r.data"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["src"])
+
+
+def test_read_table_refuses_a_missing_record_or_vector(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.data", ["src"])
+    path = tmp_path / "r.data"
+    path.write_text(" time src\n 0 1\n 1 2\n 2 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["vout"])
