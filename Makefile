@@ -27,12 +27,31 @@ build/seq/genbq_seq.json: rtl/genbq_seq.sv synth/genbq_seq.ys
 	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/seq/typical.lib
 	TERM=xterm yosys -q -s synth/genbq_seq.ys -l build/seq/synth.log
 
+# The kit's cell netlists carry no junctions or wiring, which left the flops' nodes almost
+# without charge; the cells are simulated as their layouts, extracted.
 build/seq/genbq_seq.spice: build/seq/genbq_seq.json scripts/cells_to_spice.py
-	$(PYTHON) scripts/cells_to_spice.py $< genbq_seq $@
+	signoff extract signoff/genbq.toml $$($(PYTHON) scripts/cells_to_spice.py $< genbq_seq /dev/null --list) \
+	  --to build/seq/cells --out build/seq/extract
+	$(PYTHON) scripts/cells_to_spice.py $< genbq_seq $@ --cells build/seq/cells
 
 # CAPACITOR ARRAYS (generated file, committed)
 netlist/genbq_caps.spice: scripts/capacitors.py genbq/filter.py
 	$(PYTHON) scripts/capacitors.py --write $@
+
+# TESTS AND SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; exit $$status
+
+# MAIN BENCH AT TYPICAL
+tone: all
+	signoff sim signoff/genbq.toml tone --corner tt --samples 0
 
 clean:
 	rm -rf build

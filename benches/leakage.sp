@@ -2,16 +2,17 @@ genbq leakage: a short listen window, then en low and the clock stopped low or h
 .include ../netlist/genbq.spice
 .include trim_codes.spice
 .param clk_stop=0
-.param stop_time={0.5m + 15u + 31.25u*(1 - clk_stop)}
+.param held_level={clk_stop}
+.param stop_time={0.5m + 15u + 31.25u*(1 - held_level)}
 
 * SUPPLY, MID-RAIL AND CLOCK
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-vclkrun clkrun 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
-* The clock is handed over to a constant while clkrun already sits at that level, so no edge is cut.
-bclk clksource 0 v = time < stop_time ? v(clkrun) : clk_stop*vdd
-rclk clksource clk 100
+.include clock.spice
+* The clock is handed over to a constant while it already sits at that level, so no edge is cut.
+bclk clkheld 0 v = time < stop_time ? v(clksource) : held_level*vdd
+rclk clkheld clk 100
 ven ensource 0 pwl(0 0 20u 0 20.01u {vdd} 0.45m {vdd} 0.45001m 0)
 ren ensource en 100
 rsource midref vin 10k
@@ -21,11 +22,12 @@ xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_tr
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
 .tran 20u 10m
-.meas tran supply_current avg i(vsupply) from=8m to=10m
-.meas tran off_na param='-supply_current*1e9'
 .control
 save vsupply#branch
 run
 rusage totaltime
+meas tran supply_current avg i(vsupply) from=8m to=10m
+let off_na = -supply_current*1e9
+echo "off_na = $&off_na"
 .endc
 .end

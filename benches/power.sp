@@ -6,7 +6,7 @@ genbq power: enabled with the clock and a 20 mV tone running, supply power over 
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-vclk clksource 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
+.include clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100
@@ -18,12 +18,16 @@ xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_tr
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
 * 24 WHOLE CLOCK PERIODS AFTER START-UP
-.tran 5u 3m
-.meas tran supply_current avg i(vsupply) from=1.5m to=3m
-.meas tran enabled_uw param='-supply_current*vdd*1e6'
+* Steps capped at 1 us: after a failed Newton step at longer steps a flop of the sequencer
+* could settle in its other state.
+.tran 1u 3m
 .control
-save vsupply#branch
+save vdd vsupply#branch
 run
 rusage totaltime
+let supply_power = -v(vdd)*i(vsupply)
+meas tran supply_power_w avg supply_power from=1.5m to=3m
+let enabled_uw = supply_power_w*1e6
+echo "enabled_uw = $&enabled_uw"
 .endc
 .end

@@ -6,7 +6,7 @@ genbq select: 3.4 kHz and 1.6 kHz tones of 20 mV peak together, coherent over th
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-vclk clksource 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
+.include clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100
@@ -24,7 +24,9 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 set wr_singlescale
 set wr_vecnames
 save src vout xdut.p1 xdut.rst
-tran 5u 8m
+* Steps capped at 1 us: after a failed Newton step at longer steps a flop of the sequencer
+* could settle in its other state.
+tran 1u 8m
 rusage totaltime
 let p1 = v(xdut.p1)
 let rst = v(xdut.rst)

@@ -6,7 +6,7 @@ genbq startup: enable with the input at mid-rail, output sampled at the end of e
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-vclk clksource 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
+.include clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100
@@ -19,10 +19,13 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save en vout xdut.p1
-tran 5u 4m
+save en vout xdut.p1 xdut.rst
+* Steps capped at 1 us: after a failed Newton step at longer steps a flop of the sequencer
+* could settle in its other state.
+tran 1u 4m
 rusage totaltime
 let p1 = v(xdut.p1)
-wrdata startup.data en vout p1
+let rst = v(xdut.rst)
+wrdata startup.data en vout p1 rst
 .endc
 .end

@@ -8,7 +8,7 @@ genbq startup_ramp: en tied high while vdd ramps from zero; vmid present from th
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vmidref midref 0 pwl(0 0 {vmid_us*1u} 0 {vmid_us*1u + 10u} 0.9)
 rmid midref vmid 1k
-vclk clksource 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
+.include clock.spice
 rclk clksource clk 100
 ren vdd en 100
 rsource midref vin 10k
@@ -17,16 +17,19 @@ rsource midref vin 10k
 xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_trim2 q_trim1 q_trim0 genbq
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
-.tran 5u {tstop}
+* Steps capped at 1 us: after a failed Newton step at longer steps a flop of the sequencer
+* could settle in its other state.
+.tran 1u {tstop}
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd vmid vout xdut.p1
+save vdd vmid vout xdut.p1 xdut.rst
 run
 rusage totaltime
 let supply = v(vdd)
 let mid = v(vmid)
 let p1 = v(xdut.p1)
-wrdata startup_ramp.data supply mid vout p1
+let rst = v(xdut.rst)
+wrdata startup_ramp.data supply mid vout p1 rst
 .endc
 .end

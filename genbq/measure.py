@@ -171,3 +171,73 @@ def settle_time(times, values, band, final_from):
     if last == len(values) - 1 or times[last + 1] >= final_from:
         raise MeasureError("the record is not settled before the window of its final value")
     return float(times[last + 1]), final
+
+
+# LOOP GAIN
+
+def double_injection_loop_gain(voltage_return, voltage_forward, probe_current):
+    """Loop gain from the two injections of a probe that breaks the loop at one node.
+
+    The probe is a voltage source from the driving side (a) to the loaded side (b), v_b - v_a = Vt,
+    with a current source It into b. Run 1 has Vt = 1, It = 0 and gives v_a and v_b; run 2 has
+    Vt = 0, It = 1 and gives the current i through the probe from a to b. Then
+    Tv = -v_a / v_b, Ti = -i / (i + 1) and T = (Tv Ti - 1) / (Tv + Ti + 2), which is exact for a
+    bilateral loop. A loop with negative feedback has T positive and large at low frequency.
+    """
+    va, vb, current = (np.asarray(v, dtype=complex) for v in (voltage_return, voltage_forward, probe_current))
+    if not (va.shape == vb.shape == current.shape) or va.size < 3:
+        raise MeasureError("the two injections need matched records of at least three frequencies")
+    if np.any(vb == 0) or np.any(current == -1):
+        raise MeasureError("a probe record is degenerate")
+    tv = -va / vb
+    ti = -current / (current + 1)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and crossover frequency of a loop gain T with negative feedback.
+
+    The phase is unwrapped from the lowest frequency, where T must be positive and above 1.
+    The crossover is the last fall of |T| through 1, interpolated in log frequency.
+    """
+    frequency, loop_gain = np.asarray(frequency, dtype=float), np.asarray(loop_gain, dtype=complex)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1 or loop_gain[0].real <= 0:
+        raise MeasureError("the loop gain is not above 1 and positive at the lowest frequency")
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 1")
+    index = falls[-1]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    share = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+    crossover = np.exp(np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index])))
+    phase_at = phase[index] + share * (phase[index + 1] - phase[index])
+    return float(180.0 + phase_at), float(crossover)
+
+
+def read_ac_table(path, names):
+    """Complex columns of an ngspice wrdata file of an ac analysis (wr_singlescale, wr_vecnames).
+
+    ngspice writes each complex vector as two columns under the same name, real then imaginary.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) < 3 or header[0] != "frequency" or (len(header) - 1) % 2:
+        raise MeasureError(f"{path} has no complex vectors under a frequency scale")
+    pairs = header[1::2]
+    if pairs != header[2::2]:
+        raise MeasureError(f"{path} does not pair real and imaginary columns")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} is cut off or its rows differ from its header")
+    columns = {name.lower(): data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(pairs)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks the vectors {', '.join(missing)}")
+    return {"frequency": data[:, 0], **{name: columns[name.lower()] for name in names}}

@@ -27,11 +27,13 @@ def end_of_p1(record, vdd, start):
 
 
 def release(record, vdd):
-    """The last fall of the integrator reset."""
+    """The one fall of the integrator reset. A reset that falls again means the sequencer misbehaved."""
     falls = measure.crossings(record["time"], record["rst"], vdd / 2, rising=False)
     if len(falls) == 0 or record["rst"][-1] > vdd / 2:
         raise measure.MeasureError("the integrator reset is never released")
-    return falls[-1]
+    if len(falls) > 1:
+        raise measure.MeasureError(f"the integrator reset was released {len(falls)} times")
+    return falls[0]
 
 
 def last_rise(record, name, level):
@@ -67,8 +69,9 @@ def select(folder, vdd, window):
 
 
 def startup(folder, vdd, band, final_window):
-    record = measure.read_table(folder / "startup.data", ["en", "vout", "p1"])
+    record = measure.read_table(folder / "startup.data", ["en", "vout", "p1", "rst"])
     enabled = last_rise(record, "en", vdd / 2)
+    release(record, vdd)
     instants = end_of_p1(record, vdd, enabled)
     y = measure.sample(record["time"], record["vout"], instants)
     settled, final = measure.settle_time(instants, y, band, record["time"][-1] - final_window)
@@ -77,7 +80,8 @@ def startup(folder, vdd, band, final_window):
 
 def startup_ramp(folder, vdd, band, final_window):
     """Settle time counted from the moment both vdd and vmid last reach 99 % of their final values."""
-    record = measure.read_table(folder / "startup_ramp.data", ["supply", "mid", "vout", "p1"])
+    record = measure.read_table(folder / "startup_ramp.data", ["supply", "mid", "vout", "p1", "rst"])
+    release(record, record["supply"][-1])
     ready = max(last_rise(record, "supply", 0.99 * record["supply"][-1]), last_rise(record, "mid", 0.99 * record["mid"][-1]))
     instants = end_of_p1(record, record["supply"][-1], ready)
     y = measure.sample(record["time"], record["vout"], instants)
@@ -85,9 +89,71 @@ def startup_ramp(folder, vdd, band, final_window):
     return {"settle_ms": (settled - ready) * 1e3, "operating_point_v": final}
 
 
+NOMINAL_BIAS_A = 1e-6
+
+
+def bias(folder, band, final_window):
+    """Start-up of both bias outputs from the en edge: the later of their last entries into the band.
+
+    A current that ends below a tenth of its nominal value never started; it is given the whole
+    record after the edge, which fails any sensible limit.
+    """
+    record = measure.read_table(folder / "bias.data", ["en", "ok", "ok_nomid", "i1", "i2", "ramp1", "ramp2", "late1", "late2"])
+    level = record["en"][-1] / 2
+    edge = last_rise(record, "en", level)
+    after = record["time"] >= edge
+    figures = {}
+    times = []
+    for name in ("i1", "i2"):
+        current = record[name][after]
+        final = float(np.mean(current[record["time"][after] >= record["time"][-1] - final_window]))
+        figures[f"{name}_ua"] = final * 1e6
+        if final < 0.1 * NOMINAL_BIAS_A:
+            times.append(record["time"][-1] - edge)
+            continue
+        settled, _ = measure.settle_time(record["time"][after], current, band * final, record["time"][-1] - final_window)
+        times.append(settled - edge)
+    figures["startup_us"] = max(times) * 1e6
+    figures["ok_delay_us"] = (last_rise(record, "ok", level) - edge) * 1e6
+    figures["ok_without_vmid_v"] = float(np.max(record["ok_nomid"][after]))
+    # the ramped copies only have to start: both outputs above half of the main copy's current at the end
+    end = record["time"] >= record["time"][-1] - final_window
+    main_current = min(figures["i1_ua"], figures["i2_ua"]) * 1e-6
+    for name, pair in (("ramp_started", ("ramp1", "ramp2")), ("en_first_started", ("late1", "late2"))):
+        figures[name] = float(all(np.min(record[one][end]) > 0.5 * main_current for one in pair))
+    return figures
+
+
+LOOPS = {"pm1_deg": ("11", "12"), "pm2_deg": ("22", "21")}
+
+
+def loop(folder):
+    """Phase margin of each OTA loop in each phase; each row's figure is the worse phase."""
+    voltages = measure.read_ac_table(folder / "loop_voltage.data",
+                                     [f"v({side}{name})" for pair in LOOPS.values() for name in pair for side in "ab"])
+    currents = measure.read_ac_table(folder / "loop_current.data", [f"i(vt{name})" for pair in LOOPS.values() for name in pair])
+    if not np.allclose(voltages["frequency"], currents["frequency"]):
+        raise measure.MeasureError("the two injections ran at different frequencies")
+    points = (folder / "loop_point.data").read_text().split() if (folder / "loop_point.data").is_file() else []
+    if len(points) != 4:
+        raise measure.MeasureError("loop_point.data must hold the four outputs' operating points")
+    figures = {"dc_error_mv": max(abs(float(point)) for point in points)}
+    for figure, names in LOOPS.items():
+        margins = []
+        for name in names:
+            # i(vt) flows from the load side b through the probe to the OTA side a
+            loop_gain = measure.double_injection_loop_gain(voltages[f"v(a{name})"], voltages[f"v(b{name})"], -currents[f"i(vt{name})"])
+            margin, crossover = measure.phase_margin(voltages["frequency"], loop_gain)
+            figures[f"pm{name}_deg"] = margin
+            figures[f"ugf{name}_mhz"] = crossover / 1e6
+            margins.append(margin)
+        figures[figure] = min(margins)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tone", "select", "startup", "startup_ramp"])
+    parser.add_argument("bench", choices=["tone", "select", "startup", "startup_ramp", "loop", "bias"])
     parser.add_argument("--tone-stop-ms", type=float, default=3.235)
     parser.add_argument("--window", type=int, default=80)
     parser.add_argument("--band-mv", type=float, default=2.0)
@@ -95,11 +161,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = float(os.environ["SIGNOFF_VDD"]) if args.bench not in ("loop", "bias") else 0.0
         if args.bench == "tone":
             figures = tone(folder, vdd, args.tone_stop_ms * 1e-3)
         elif args.bench == "select":
             figures = select(folder, vdd, args.window)
+        elif args.bench == "loop":
+            figures = loop(folder)
+        elif args.bench == "bias":
+            figures = bias(folder, 0.05, 10e-6)
         elif args.bench == "startup":
             figures = startup(folder, vdd, args.band_mv * 1e-3, args.final_ms * 1e-3)
         else:

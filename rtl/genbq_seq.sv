@@ -6,10 +6,19 @@ module genbq_seq (
     output logic rstb
 );
 
+    // The bench clock has 10 ns edges, far slower than the cells' transition limit; with it
+    // on their clock pins the flops latched on the falling edge. A kit buffer sharpens it.
+    logic clk_buffered;
+
+    sky130_fd_sc_hd__clkbuf_1 clock_buffer (
+        .A(clk),
+        .X(clk_buffered)
+    );
+
     // Gray count 00 -> 01 -> 11 -> 10, held at 10, so the decode below never glitches
     logic [1:0] state;
 
-    always_ff @(posedge clk or negedge arstn) begin
+    always_ff @(posedge clk_buffered or negedge arstn) begin
         if (!arstn) begin
             state <= 2'b00;
         end else begin

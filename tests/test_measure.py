@@ -189,3 +189,46 @@ def test_read_table_refuses_a_missing_record_or_vector(tmp_path):
     path.write_text(" time src\n 0 1\n 1 2\n 2 3\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, ["vout"])
+
+
+# LOOP GAIN
+
+def probe_records(gain, output_impedance, load_impedance):
+    """The two injections on an amplifier e = -K v_b behind Zo, loaded by Zl, solved by hand."""
+    vb1 = load_impedance / (output_impedance + load_impedance * (1 + gain))
+    va1 = vb1 - 1
+    v2 = output_impedance * load_impedance / (output_impedance + load_impedance * (1 + gain))
+    current = -(1 + gain) * v2 / output_impedance
+    return va1, vb1, current
+
+
+def test_double_injection_gives_the_loaded_loop_gain():
+    frequency = np.logspace(1, 8, 141)
+    s = 2j * np.pi * frequency
+    gain = 1e4 / (1 + s / (2 * np.pi * 100))
+    output_impedance = 50e3 + 0 * s
+    load_impedance = 1 / (s * 1e-12) + 20e3
+    loop = measure.double_injection_loop_gain(*probe_records(gain, output_impedance, load_impedance))
+    assert loop == pytest.approx(gain * load_impedance / (output_impedance + load_impedance), rel=1e-9)
+
+
+def test_phase_margin_of_one_and_two_poles():
+    frequency = np.logspace(0, 9, 2001)
+    s = 2j * np.pi * frequency
+    one_pole = 1e3 / (1 + s / (2 * np.pi * 1e3))
+    margin, crossover = measure.phase_margin(frequency, one_pole)
+    assert margin == pytest.approx(90.06, abs=0.05)
+    assert crossover == pytest.approx(1e6, rel=1e-3)
+    # second pole at the one-pole crossover: |T| = 1 where w^2 = w2^2 (sqrt(5) - 1) / 2 ... about 51.8 deg
+    two_pole = one_pole / (1 + s / (2 * np.pi * 1e6))
+    margin, crossover = measure.phase_margin(frequency, two_pole)
+    assert margin == pytest.approx(180 - 90 - np.degrees(np.arctan(np.sqrt((np.sqrt(5) - 1) / 2))), abs=0.1)
+    assert crossover == pytest.approx(1e6 * np.sqrt((np.sqrt(5) - 1) / 2), rel=2e-3)
+
+
+def test_phase_margin_needs_negative_feedback_and_a_crossover():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -1e3 / (1 + 1j * frequency / 1e2))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 1e3 / (1 + 1j * frequency / 1e9))
