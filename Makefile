@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists seq test tone clean
 
-all: netlists seq
+all: netlists seq build/benches/clock.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -33,6 +33,11 @@ build/seq/genbq_seq.spice: build/seq/genbq_seq.json scripts/cells_to_spice.py
 	signoff extract signoff/genbq.toml $$($(PYTHON) scripts/cells_to_spice.py $< genbq_seq /dev/null --list) \
 	  --to build/seq/cells --out build/seq/extract
 	$(PYTHON) scripts/cells_to_spice.py $< genbq_seq $@ --cells build/seq/cells
+
+# BENCH CLOCK
+build/benches/clock.spice: scripts/clock_source.py
+	@mkdir -p build/benches
+	$(PYTHON) scripts/clock_source.py --write $@
 
 # CAPACITOR ARRAYS (generated file, committed)
 netlist/genbq_caps.spice: scripts/capacitors.py genbq/filter.py

@@ -9,7 +9,7 @@ genbq leakage: a short listen window, then en low and the clock stopped low or h
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-.include clock.spice
+.include ../build/benches/clock.spice
 * The clock is handed over to a constant while it already sits at that level, so no edge is cut.
 bclk clkheld 0 v = time < stop_time ? v(clksource) : held_level*vdd
 rclk clkheld clk 100

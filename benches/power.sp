@@ -6,7 +6,7 @@ genbq power: enabled with the clock and a 20 mV tone running, supply power over 
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-.include clock.spice
+.include ../build/benches/clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100

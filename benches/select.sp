@@ -6,7 +6,7 @@ genbq select: 3.4 kHz and 1.6 kHz tones of 20 mV peak together, coherent over th
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-.include clock.spice
+.include ../build/benches/clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100

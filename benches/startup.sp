@@ -6,7 +6,7 @@ genbq startup: enable with the input at mid-rail, output sampled at the end of e
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-.include clock.spice
+.include ../build/benches/clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100

@@ -8,7 +8,7 @@ genbq startup_ramp: en tied high while vdd ramps from zero; vmid present from th
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vmidref midref 0 pwl(0 0 {vmid_us*1u} 0 {vmid_us*1u + 10u} 0.9)
 rmid midref vmid 1k
-.include clock.spice
+.include ../build/benches/clock.spice
 rclk clksource clk 100
 ren vdd en 100
 rsource midref vin 10k

@@ -7,7 +7,7 @@ genbq tone: 20 mV peak at 3.4 kHz for 11 cycles, then ring-down, sampled at the 
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-.include clock.spice
+.include ../build/benches/clock.spice
 rclk clksource clk 100
 ven ensource 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 ren ensource en 100

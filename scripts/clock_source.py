@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/clock.spice, the bench clock: 16 kHz, 50 % duty, 10 ns linear edges.
+"""Writes build/benches/clock.spice, the bench clock: 16 kHz, 50 % duty, 10 ns linear edges.
 
 Each edge is a run of short PWL segments. Their breakpoints hold ngspice's time step to the
 segment length while the edge crosses the logic thresholds; with only the two corners of a
@@ -32,7 +32,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--segments", type=int, default=40)
     parser.add_argument("--periods", type=int, default=160)
-    parser.add_argument("--write", type=Path, default=Path("benches/clock.spice"))
+    parser.add_argument("--write", type=Path, default=Path("build/benches/clock.spice"))
     args = parser.parse_args()
     args.write.write_text(source(args.segments, args.periods))
 
