@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vsupply) i(vi1) i(vi2) i(vr1) i(vr2) i(vl1) i(vl2) v(en) v(ok) v(ok_nomid)
 run
-rusage totaltime
+rusage time
 let i1 = i(vi1)
 let i2 = i(vi2)
 let ramp1 = i(vr1)

@@ -25,7 +25,7 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 .control
 save vsupply#branch
 run
-rusage totaltime
+rusage time
 meas tran supply_current avg i(vsupply) from=8m to=10m
 let off_na = -supply_current*1e9
 echo "off_na = $&off_na"

@@ -14,14 +14,16 @@ cwokb okb 0 5f
 
 * The integrators below repeat the switches and capacitors of genbq_core with each switch
 * held in one phase (on = vdd vss, off = vss vdd) and the trims at code 8.
-* A bench-only 10 GOhm across each integrating capacitor sets the DC point; it is no part of the IP.
+* A bench-only 1 GOhm across each integrating capacitor sets the DC point (a pole near 80 Hz);
+* it is no part of the IP. At 10 GOhm, picoamps of junction and gmin current moved the point
+* by up to 57 mV at the extreme corners.
 * Nodes that the other integrator drives (its output or its virtual ground) sit at vmid here.
 
 * INTEGRATOR 1, INTEGRATING PHASE P1: C4 FROM VOUT INTO VG1, C5 SAMPLING V1
 .subckt int1_p1 vdd vss vmid ibias en out v1
 xota vdd vss vmid vg out ibias en genbq_ota
 xca vg v1 genbq_cint
-rdc vg v1 10g
+rdc vg v1 1g
 xrst vg v1 vss vdd vdd vss genbq_tg
 xc4 c4r c4l genbq_c4
 xs4a c4l vmid vdd vss vdd vss genbq_tg
@@ -57,7 +59,7 @@ cwc5r c5r vss 8f
 .subckt int1_p2 vdd vss vmid ibias en out v1
 xota vdd vss vmid vg out ibias en genbq_ota
 xca vg v1 genbq_cint
-rdc vg v1 10g
+rdc vg v1 1g
 xrst vg v1 vss vdd vdd vss genbq_tg
 xc4 c4r c4l genbq_c4
 xs4a c4l vmid vss vdd vdd vss genbq_tg
@@ -81,7 +83,7 @@ cwc5r c5r vss 8f
 .subckt int2_p2 vdd vss vmid vin ibias en out vout
 xota vdd vss vmid vg out ibias en genbq_ota
 xcb vg vout genbq_cint
-rdc vg vout 10g
+rdc vg vout 1g
 xrst vg vout vss vdd vdd vss genbq_tg
 xc5 c5r c5l genbq_c5
 xs5a c5l vmid vss vdd vdd vss genbq_tg
@@ -130,7 +132,7 @@ cwc4l c4l vss 50f
 .subckt int2_p1 vdd vss vmid vin ibias en out vout
 xota vdd vss vmid vg out ibias en genbq_ota
 xcb vg vout genbq_cint
-rdc vg vout 10g
+rdc vg vout 1g
 xrst vg vout vss vdd vdd vss genbq_tg
 xc5 c5r c5l genbq_c5
 xs5a c5l vmid vdd vss vdd vss genbq_tg
@@ -208,5 +210,6 @@ alter @it22[acmag]=1
 alter @it21[acmag]=1
 ac dec 40 10 1g
 wrdata loop_current.data i(vt11) i(vt12) i(vt22) i(vt21)
+rusage time
 .endc
 .end

@@ -18,13 +18,13 @@ xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_tr
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
 * 24 WHOLE CLOCK PERIODS AFTER START-UP
-* Steps capped at 1 us: after a failed Newton step at longer steps a flop of the sequencer
-* could settle in its other state.
-.tran 1u 3m
+* Steps capped at 0.25 us: at 1 us and more, a flop of the sequencer now and then settled in its
+* other state between clock edges.
+.tran 0.25u 3m
 .control
 save vdd vsupply#branch
 run
-rusage totaltime
+rusage time
 let supply_power = -v(vdd)*i(vsupply)
 meas tran supply_power_w avg supply_power from=1.5m to=3m
 let enabled_uw = supply_power_w*1e6

@@ -26,14 +26,19 @@ def end_of_p1(record, vdd, start):
     return edges
 
 
-def release(record, vdd):
-    """The one fall of the integrator reset. A reset that falls again means the sequencer misbehaved."""
+def release(record, vdd, after=0.0):
+    """The one fall of the integrator reset after a time. A second fall means the sequencer misbehaved.
+
+    While the supply itself ramps the logic levels are not yet those of vdd, so falls before
+    `after` are not counted; a reset already released by then returns `after`.
+    """
     falls = measure.crossings(record["time"], record["rst"], vdd / 2, rising=False)
-    if len(falls) == 0 or record["rst"][-1] > vdd / 2:
+    falls = falls[falls > after]
+    if record["rst"][-1] > vdd / 2 or len(falls) == 0 and measure.sample(record["time"], record["rst"], [after])[0] > vdd / 2:
         raise measure.MeasureError("the integrator reset is never released")
     if len(falls) > 1:
         raise measure.MeasureError(f"the integrator reset was released {len(falls)} times")
-    return falls[0]
+    return float(falls[0]) if len(falls) else after
 
 
 def last_rise(record, name, level):
@@ -81,8 +86,8 @@ def startup(folder, vdd, band, final_window):
 def startup_ramp(folder, vdd, band, final_window):
     """Settle time counted from the moment both vdd and vmid last reach 99 % of their final values."""
     record = measure.read_table(folder / "startup_ramp.data", ["supply", "mid", "vout", "p1", "rst"])
-    release(record, record["supply"][-1])
     ready = max(last_rise(record, "supply", 0.99 * record["supply"][-1]), last_rise(record, "mid", 0.99 * record["mid"][-1]))
+    release(record, record["supply"][-1], after=ready)
     instants = end_of_p1(record, record["supply"][-1], ready)
     y = measure.sample(record["time"], record["vout"], instants)
     settled, final = measure.settle_time(instants, y, band, record["time"][-1] - final_window)
@@ -114,13 +119,15 @@ def bias(folder, band, final_window):
         settled, _ = measure.settle_time(record["time"][after], current, band * final, record["time"][-1] - final_window)
         times.append(settled - edge)
     figures["startup_us"] = max(times) * 1e6
-    figures["ok_delay_us"] = (last_rise(record, "ok", level) - edge) * 1e6
+    # a bias that never started never raises ok; start-up above already fails then
+    ok_rises = measure.crossings(record["time"], record["ok"], level, rising=True)
+    if len(ok_rises):
+        figures["ok_delay_us"] = (ok_rises[-1] - edge) * 1e6
     figures["ok_without_vmid_v"] = float(np.max(record["ok_nomid"][after]))
-    # the ramped copies only have to start: both outputs above half of the main copy's current at the end
+    # the ramped copies only have to start: both outputs above half the nominal current at the end
     end = record["time"] >= record["time"][-1] - final_window
-    main_current = min(figures["i1_ua"], figures["i2_ua"]) * 1e-6
     for name, pair in (("ramp_started", ("ramp1", "ramp2")), ("en_first_started", ("late1", "late2"))):
-        figures[name] = float(all(np.min(record[one][end]) > 0.5 * main_current for one in pair))
+        figures[name] = float(all(np.min(record[one][end]) > 0.5 * NOMINAL_BIAS_A for one in pair))
     return figures
 
 

@@ -82,3 +82,64 @@ def test_main_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["tone"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# RESET RELEASE
+
+def reset_record(levels_at):
+    time = np.linspace(0, 1e-3, 1001)
+    rst = np.interp(time, *zip(*levels_at))
+    return {"time": time, "rst": rst}
+
+
+def test_release_returns_the_one_fall():
+    record = reset_record([(0, 1.8), (1e-4, 1.8), (1.01e-4, 0.0), (1e-3, 0.0)])
+    assert post.release(record, 1.8) == pytest.approx(1.005e-4, abs=1e-6)
+
+
+def test_release_refuses_a_second_fall_and_a_reset_never_released():
+    twice = reset_record([(0, 1.8), (1e-4, 1.8), (1.01e-4, 0), (5e-4, 0), (5.01e-4, 1.8), (6e-4, 1.8), (6.01e-4, 0), (1e-3, 0)])
+    with pytest.raises(measure.MeasureError):
+        post.release(twice, 1.8)
+    never = reset_record([(0, 1.8), (1e-3, 1.8)])
+    with pytest.raises(measure.MeasureError):
+        post.release(never, 1.8)
+
+
+def test_release_ignores_falls_while_the_supply_ramps():
+    ramp = reset_record([(0, 0), (1e-4, 0.95), (1.1e-4, 0.85), (1.2e-4, 0.95), (3e-4, 1.8), (4e-4, 1.8), (4.01e-4, 0), (1e-3, 0)])
+    assert post.release(ramp, 1.8, after=3e-4) == pytest.approx(4.005e-4, abs=1e-6)
+    early = reset_record([(0, 1.8), (1e-4, 1.8), (1.01e-4, 0), (1e-3, 0)])
+    assert post.release(early, 1.8, after=3e-4) == pytest.approx(3e-4)
+
+
+# BIAS START-UP
+
+def write_bias(folder, first_tau, second_tau, dead=False):
+    time = np.linspace(0, 200e-6, 20001)
+    edge = 10e-6
+    en = np.where(time >= edge, 1.8, 0.0)
+    def current(tau):
+        return np.where(time >= edge, 1e-6 * (1 - np.exp(-(time - edge) / tau)), 0.0) * (0 if dead else 1)
+    columns = {"en": en, "ok": np.where(time >= edge + 0.1e-6, 1.8, 0.0) * (0 if dead else 1), "ok_nomid": 0 * time,
+               "i1": current(first_tau), "i2": current(second_tau),
+               "ramp1": 0 * time + 1e-6, "ramp2": 0 * time + 1e-6, "late1": 0 * time + 1e-6, "late2": 0 * time + 0.2e-6}
+    header = " time " + " ".join(columns)
+    rows = [" ".join(f"{value:.9e}" for value in [time[k]] + [c[k] for c in columns.values()]) for k in range(len(time))]
+    (folder / "bias.data").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_bias_start_up_is_the_later_output_in_either_order(tmp_path, taus):
+    write_bias(tmp_path, *taus)
+    figures = post.bias(tmp_path, 0.05, 10e-6)
+    assert figures["startup_us"] == pytest.approx(5 * np.log(20), abs=0.02)
+    assert figures["ok_delay_us"] == pytest.approx(0.1, abs=0.02)
+    assert figures["ramp_started"] == 1 and figures["en_first_started"] == 0
+
+
+def test_bias_that_never_starts_gets_the_whole_record(tmp_path):
+    write_bias(tmp_path, 2e-6, 2e-6, dead=True)
+    figures = post.bias(tmp_path, 0.05, 10e-6)
+    assert figures["startup_us"] == pytest.approx(190, abs=0.1)
+    assert "ok_delay_us" not in figures

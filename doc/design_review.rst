@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and
+the plan. They worked by reading and hand calculation. A second review of the plan later
+added one case (11). The table keeps each finding, what was done about it and the test or
+run that covers it. Status is as of the first whole-circuit cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With en tied high while vdd comes up, the sequencer flops can power up at their last
+       count and release the integrator reset before the OTAs are biased. The integrators then
+       keep up to 0.6 V, which rings down for about 3 ms, past the 2.5 ms row. vmid applied
+       before vdd forward-biases the transmission-gate wells.
+     - serious
+     - The bias has an ok output (its current up, and vmid present) that holds the sequencer
+       in asynchronous reset. The datasheet states that vmid and vin follow vdd.
+     - Own rows startup_supply_ramp (vdd ramped in 1 us and in 1 ms, en tied high, vmid from
+       the start) at every corner. The logic's reset test (pending, with the logic bench).
+   * - 2
+     - The first bias bench measured the time to reach 5 % of the final current with en and
+       vdd ramped together, so a slow bias could pass it.
+     - serious
+     - vdd at its corner value, en stepped with a 10 ns edge, start-up is the later output's
+       last entry into +/-5 % of its final current. Ramp cases only check that both outputs
+       start.
+     - bias bench (locked row bias_startup, own rows bias_supply_ramp and
+       bias_en_before_vdd); known-answer tests of the settle measurement in
+       tests/test_measure.py (first-order step gives 3.0 tau, ringing step its last entry)
+       and tests/test_post.py (later of two outputs, in both orders).
+   * - 3
+     - The loop bench has no DC operating point, so a 150 uV offset puts the output on a rail
+       and the phase margin is read at the wrong bias.
+     - serious
+     - A bench-only resistor across each integrating capacitor closes the DC loop, and the
+       bench prints each output's operating point. It is 1 GOhm (a pole near 80 Hz), not the
+       planned 10 GOhm: picoamps of junction and gmin current through 10 GOhm moved the point
+       by up to 57 mV at the extreme corners.
+     - loop bench, own row loop_dc_point (every output within 20 mV of vmid).
+   * - 4
+     - CI time: long tone runs at every sample, a model bench repeating them and a fault on a
+       sampled row put CI far past its budget.
+     - serious
+     - The H(z) fit uses the whole tone record, transients included, so tone runs 5 ms and
+       start-up 4 ms. The planted fault sits on the short bias bench.
+     - CPU time of each bench at tt and the wall time of the whole CI run, recorded in runs/.
+   * - 5
+     - The specification's second known answer (Example 14.3) prints h = 0.5183, which a
+       correct bilinear step cannot give (0.3874 for a peak gain of 10); a1 is printed rounded.
+     - moderate
+     - The model's test holds a1 and a2 of both designs to the printed values within 1e-3,
+       asserts h = 0.3874 for the second, and keeps the printed 0.5183 as a listed miss.
+     - Not yet covered: the model is not built (pending).
+   * - 6
+     - The Q trim runs the other way and unevenly: Q falls as the code rises, in steps of 3.2 %
+       down to 2.1 %, over about -15 % to +25 %.
+     - moderate
+     - C6 base and LSB sized from the Q(code) curve; the trim procedure searches on measured Q
+       without assuming step or direction.
+     - scripts/capacitors.py prints Q for codes 0 to 15 at code 8 of f0 (monotonic, steps
+       3.2 % to 2.1 %). Trim procedure and recorded run: not yet built (pending).
+   * - 7
+     - The two trims interact, so a single pass of f0 then Q leaves f0 off by 0.85 to 1.3 %.
+     - moderate
+     - Measure at 8/8, fit the pole pair, compute both codes from the model's sensitivities,
+       set f0 then Q, and confirm.
+     - Not yet covered: trim procedure and its model test (pending).
+   * - 8
+     - The power-down split leaves no margin: flops and minimum-length inverters leak close to
+       the 100 nA row at 85 C.
+     - moderate
+     - No port buffers on the sequencer; L >= 0.5 um on every clock-generator, trim-inverter
+       and analog device that is off across the supply in power-down.
+     - Locked row powerdown_current at every corner with the clock stopped low and high.
+       A block-level leakage run of the sequencer and clock generator at ff, 1.98 V, 85 C:
+       the clock generator's own bench (off_na_clk_low, off_na_clk_high); the sequencer's is
+       not yet recorded (pending).
+   * - 9
+     - The MIM edge term was missing from the corner budget: smaller trim units shift against
+       the main unit at the cap corners, moving f0 by about 0.2 % and Q by about 1 %.
+     - moderate
+     - +/-0.4 % for f0 and +/-2 % for Q carried at the corners; C_int >= 1.9 pF keeps the
+       Q LSB at 15 fF or more.
+     - Locked f0 and q rows at slow_cold (cap high) and fast_hot (cap low) with the codes
+       held. The model at both cap corners: not yet built (pending).
+   * - 10
+     - The f0 mismatch share was said to be a third of what the MIM model gives.
+     - not adopted
+     - The kit's MIM mismatch is 0.47 %/sqrt(um2) (sw_mm_cmim), so 3 sigma of f0 stays near
+       0.05 % and the plan's share stands.
+     - The locked rows' five samples at each corner.
+   * - 11
+     - With en tied high and the datasheet's order (vmid after vdd), the reset is released
+       about 240 us after vdd while vmid is still 0 V. The integrators run without a
+       reference, and nothing clears them when vmid arrives 1 ms later: a 0.5 V error needs
+       about 2.6 ms to fall to 2 mV.
+     - serious
+     - ok also requires vmid present (an nfet on vmid against a copy of the bias current), so
+       the sequencer holds the reset until vmid exists and then counts its three edges.
+     - Own row startup_vmid_late at every corner (vdd up at once, vmid 1 ms later, settle
+       counted from vmid); own row bias_ok_needs_vmid.

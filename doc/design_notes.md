@@ -1,0 +1,74 @@
+# Design notes
+
+Design failures met on the way, with their cause and fix. Each was found in simulation of
+the schematic at tt unless it says otherwise.
+
+## Sequencer and its simulation
+
+- **Flops latched on the falling clock edge.** The bench clock has 10 ns edges, far slower
+  than the input transitions that sky130_fd_sc_hd is characterised for, and the master and
+  slave latches of dfrtp_1 were transparent together for part of the edge. The sequencer
+  now buffers its clock through a kit clkbuf_1, instantiated in the RTL.
+- **Flops lost their state between clock edges in ngspice.** Four causes were found in turn.
+  The kit's cell netlists carry no junction areas or wiring, so the latch nodes hold almost
+  no charge; the cells are now simulated as their layouts, extracted. ngspice sets no
+  breakpoints in the repeated part of a `pwl ... r=0` source, so from the second period on
+  one time step crossed a whole 10 ns clock edge; the bench clock is now written out period
+  by period, with each edge in 40 segments. The trapezoidal rule rang on the latch nodes at
+  long steps; every simulation now uses Gear integration. A flop still settled in its other
+  state now and then, even with steps capped at 0.25 us: the latch nodes carry picoamps, and
+  at the default abstol of 1 pA Newton declared convergence with both flops half way to
+  their reset state. abstol 1e-14 and vntol 1e-7 hold them, at no measurable cost; the 0.25 us
+  cap on the clocked benches stays (about 15 % more time). Every post script fails a run
+  whose integrator reset is released more than once, so a flip can't pass unseen.
+- **Measures evaluated twice.** signoff's run evaluates `.meas` cards a second time, where
+  `param` measures fail. Derived figures are computed in `.control` or in the Python posts.
+
+## Loop bench
+
+- **DC point off by 29 to 57 mV at the extreme corners.** The bench-only 10 GOhm across each
+  integrating capacitor turned picoamps of junction leakage and ngspice's gmin into tens of
+  millivolts at the virtual ground (0.1 mV at tt). 1 GOhm puts the DC pole near 80 Hz, four
+  decades below the loop crossovers, and holds every output within 3 mV of vmid.
+
+## Bias
+
+- **Ringing probe currents.** With trapezoidal integration the output currents swung by
+  13 % from step to step, which moved the last entry into the band to the end of the run.
+  Gear integration fixed it.
+- **Model length limit.** A pfet with L = 50 um has no model bin (continuous models stop at
+  20 um). Long pull-ups are series stacks of L = 20 um devices.
+- **Start-up pull-up current.** A pull-up gated only by en drew 135 nA at tt. Its gates now
+  sit on the nfet mirror's gate, so it draws 24 nA once the bias runs.
+- **vmid detector copy too large.** A W = 0.42, L = 4 pfet copied 0.24 uA instead of 0.1 uA
+  (narrow-width effect). L = 10 gives 0.10 to 0.115 uA.
+
+## OTA
+
+- **First cut in triode.** The pfet threshold near 1.0 V left the folding sources and the
+  nfet mirror in triode with the first cascode bias diodes (59.5 dB). Longer, weaker bias
+  diodes fixed it.
+- **Power-down operating point singular at slow_cold.** A single L = 20 um diode at the top
+  of its model bin made the matrix singular with en low at -40 C. It is split into series
+  devices of 15 um or less.
+- **Bias ratios drifting by 15 % over corners.** The kit scales its corner threshold shift
+  with the whole instance's width, so a narrow sink did not track a wide multi-finger
+  reference. Every ratio-setting nfet is an identical 2 um unit.
+- **Fold current fragile.** It is the folding-source current less half the tail, so 5 % on
+  the source gave 25 % on the fold, and light-load margin fell to 65 deg at fast_hot.
+  Matched units, a 2-finger reference and 28-finger sources hold it at 0.36 to 0.41 uA.
+- **Gain at a 1.2 V output fell to 49 dB at fast_hot and 1.62 V.** The long regular-Vt
+  cascode bias diode drifted by 0.2 V. An hvt diode in moderate inversion fixed it (70.4 dB
+  worst found).
+- **Phase margin tied to input-pair width.** W = 60 cost 7 deg at fast_hot through the
+  folding-node capacitance. W = 30, L = 2 keeps the area for offset.
+
+## Clock generator
+
+- **Complement skew up to 4 ns.** One inverter fed both a phase driver and the inverter of
+  its complement straight off the slow delay chain. An extra stage before the split
+  sharpens the edge; skew is now 0.5 ns or less.
+- **Skew growing with load.** Drivers with the pfet twice the nfet skewed outputs by several
+  ns into 150 fF at slow_cold. The pfet is now four times the nfet.
+- **Timing moving from period to period.** At ngspice's default tolerance the slow delay
+  chain's edges landed up to 7 ns apart between periods. The block bench sets reltol 1e-4.
