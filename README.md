@@ -1,0 +1,94 @@
+# genbq
+
+genbq is a trimmable switched-capacitor bandpass biquad for SKY130. It is the tone-select
+filter of a duty-cycled wake-up radio: it passes a 3.4 kHz wake-up tone at Q = 5 with a peak
+gain of 10 (20 dB), starts within 2.5 ms of enable and draws under 100 nA when disabled.
+Two stray-insensitive integrators form an LDI loop clocked at 16 kHz; every branch capacitor
+is switched on both plates, so the parasitics of the MIM plates and the switch junctions
+never reach an integrating capacitor. A tester trims f0 and Q once, through two 4-bit codes
+on pins.
+
+## Block diagram
+
+```
+ clk ──────┬──────────────► genbq_clkgen ──► p1 p1b p2 p2b p1e p1eb p2e p2eb ──────┐
+           │                     ▲ en                                              │
+           └──► genbq_seq ──► rst rstb ───────────────────────────────────────┐    │
+                   ▲ ok                                                       ▼    ▼
+ en ───► genbq_bias ──► ibias1 ibias2 ──────────────────────────► ┌──── genbq_core ─────┐
+ vmid ─► (ok needs vmid)                                          │ OTA1, CA: C4 from   │
+                                                                  │   vout on p1        │
+ vin ──────────────────────────────────────────────────────────► │ OTA2, CB: C3 from   │
+ vmid (0.9 V) ─────────────────────────────────────────────────► │   vin, C5 from V1,  ├──► vout
+ f0_trim[3:0] (trims C4), q_trim[3:0] (trims C6) ───────────────► │   C6 damping on p2  │
+                                                                  └─────────────────────┘
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| genbq | netlist/genbq.spice | top level: the four blocks below |
+| genbq_core | netlist/genbq_core.spice | two OTAs, every switch, reset and trim switches, trim inverters |
+| capacitor arrays | netlist/genbq_caps.spice | identical cap_mim_m3_1 units, written by scripts/capacitors.py |
+| genbq_ota | xschem/genbq_ota.sch | single-ended folded cascode, nfet lvt input pair |
+| genbq_tg | xschem/genbq_tg.sch | lvt transmission gate |
+| genbq_bias | xschem/genbq_bias.sch | beta multiplier on res_high_po, start-up, enable, ok |
+| genbq_clkgen | xschem/genbq_clkgen.sch | cross-coupled NOR non-overlapping clocks, early phases |
+| genbq_seq | rtl/genbq_seq.sv | reset sequencer, synthesised to sky130_fd_sc_hd |
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vmid | input | 0.9 V mid-rail from the system, the analog ground of both integrators |
+| vin | input | signal, referred to vmid |
+| vout | output | filtered signal, valid at the end of the phase when clk is high (p1) |
+| clk | input | 16 kHz, 50 % duty; the rising edge starts p1 |
+| en | input | high enables; low powers everything down and resets both integrators |
+| f0_trim[3:0] | input | f0 code, 0 to 15, about 1 % of f0 a step; f0 rises with the code |
+| q_trim[3:0] | input | Q code, 0 to 15, 3.2 % to 2.1 % a step; Q falls as the code rises |
+
+## Operation
+
+With en high, the bias starts within about 1.3 us and raises ok once its current is up and
+vmid is present. The sequencer holds both integrators in reset until it has seen three rising
+clock edges after ok, and releases them on a rising edge, which starts p1. en may be tied
+high while vdd comes up, and vmid may arrive after vdd; the integrators stay in reset until
+vmid exists. With en low the clock generator holds both phases low, every analog branch is
+off, and the reset switches short both integrating capacitors.
+
+The trim codes are held on the pins. Until the recorded trim run exists, every bench holds
+the design-centre codes, f0 8 and Q 8 (benches/trim_codes.spice, written by
+scripts/trim_codes.py).
+
+## Building and testing
+
+The tools come from the machine: ngspice 45, xschem, Yosys, Magic and netgen, the sky130A
+kit under PDK_ROOT, and Python 3 with numpy, scipy and pytest (requirements.txt). The
+project also needs `signoff`, the sign-off command of this machine, which judges every
+figure against the specification's limits. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in
+signoff/pending.
+
+The main bench, the tone response at typical:
+
+    make tone
+
+The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/,
+then the list of open items):
+
+    make test
+
+`.ci/run` installs what these use and calls `make test`. Single benches run at one corner
+with `signoff sim signoff/genbq.toml BENCH --corner tt`.
+
+## Documents
+
+- doc/design_review.rst: the findings of the plan's review and what covers each.
+- doc/design_notes.md: design failures met on the way, with cause and fix.
+- runs/: recorded runs and their CPU times.
+- signoff/pending: every row, part and planted fault not yet met or built, with its reason.
