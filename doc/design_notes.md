@@ -9,18 +9,22 @@ the schematic at tt unless it says otherwise.
   than the input transitions that sky130_fd_sc_hd is characterised for, and the master and
   slave latches of dfrtp_1 were transparent together for part of the edge. The sequencer
   now buffers its clock through a kit clkbuf_1, instantiated in the RTL.
-- **Flops lost their state between clock edges in ngspice.** Four causes were found in turn.
-  The kit's cell netlists carry no junction areas or wiring, so the latch nodes hold almost
-  no charge; the cells are now simulated as their layouts, extracted. ngspice sets no
-  breakpoints in the repeated part of a `pwl ... r=0` source, so from the second period on
-  one time step crossed a whole 10 ns clock edge; the bench clock is now written out period
-  by period, with each edge in 40 segments. The trapezoidal rule rang on the latch nodes at
-  long steps; every simulation now uses Gear integration. A flop still settled in its other
-  state now and then, even with steps capped at 0.25 us: the latch nodes carry picoamps, and
-  at the default abstol of 1 pA Newton declared convergence with both flops half way to
-  their reset state. abstol 1e-14 and vntol 1e-7 hold them, at no measurable cost; the 0.25 us
-  cap on the clocked benches stays (about 15 % more time). Every post script fails a run
-  whose integrator reset is released more than once, so a flip can't pass unseen.
+- **Flops lost their state between clock edges in ngspice.** Several causes were found in
+  turn. The kit's cell netlists carry no junction areas or wiring; the cells are now
+  simulated as their layouts, extracted. ngspice sets no breakpoints in the repeated part of
+  a `pwl ... r=0` source, so from the second period on one time step crossed a whole 10 ns
+  clock edge; the bench clock is now written out period by period, with each edge in 40
+  segments. The trapezoidal rule rang on the latch nodes at long steps; every simulation
+  uses Gear integration. After that a closed latch still jumped to its other stable state
+  within one step, with every input of the flop steady (seen in 7 of 16 tone runs of the
+  first CI run). The latch nodes hold almost no charge, so at each time point the solver can
+  settle them in either state. Tighter tolerances (reltol 1e-4, abstol 1e-14, vntol 1e-7)
+  stopped it: 12 of 12 tone runs at tt and slow_cold with five samples each kept their
+  state. They cost about 1.5 times the run time, and the THD figure, which had been limited
+  by the solver's accuracy, reads about 14 dB lower. KLU and a step cap of 0.25 us alone did
+  not help; a 50 ns cap did but tripled the time. The clocked benches keep the 0.25 us cap.
+  Every post script fails a run whose integrator reset is released more than once, so a
+  flip can't pass unseen.
 - **Measures evaluated twice.** signoff's run evaluates `.meas` cards a second time, where
   `param` measures fail. Derived figures are computed in `.control` or in the Python posts.
 
