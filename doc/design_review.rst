@@ -51,7 +51,8 @@ run that covers it. Status is as of the first whole-circuit cut.
      - serious
      - The H(z) fit uses the whole tone record, transients included, so tone runs 5 ms and
        start-up 4 ms. The planted fault sits on the short bias bench.
-     - CPU time of each bench at tt and the wall time of the whole CI run, recorded in runs/.
+     - The CPU time of every run and the wall time of the whole CI run, recorded in runs/.
+       The run takes 34 min on 8 cores, over its aim; it stays open in signoff/pending.
    * - 5
      - The specification's second known answer (Example 14.3) prints h = 0.5183, which a
        correct bilinear step cannot give (0.3874 for a peak gain of 10); a1 is printed rounded.

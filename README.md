@@ -37,7 +37,30 @@ on pins.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), at the design-centre trim
+codes 8/8, and was made by the CI run recorded in runs/ci_84609f7.md. Worst is the worst
+value over the corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 85 C) and, where the row has them,
+five mismatch samples at each.
+
+| Row | Specification | Worst | Where |
+|---|---|---|---|
+| f0 after trim | 3332 to 3468 Hz | 3398.5 Hz (range 3398.5 to 3400.7) | slow_cold, sample 4 |
+| Q after trim | 4.5 to 5.5 | 5.087 (range 4.956 to 5.087) | fast_hot, sample 5 |
+| Peak gain | 19 to 21 dB | 20.24 dB (range 19.97 to 20.24) | fast_hot, sample 5 |
+| Start-up, enable to within 2 mV | at most 2.5 ms | 0.886 ms | slow_cold, sample 1 |
+| Enabled power | at most 30 uW at tt | 18.5 uW | tt |
+| Power-down current, 85 C, clock stopped | at most 100 nA | 1.53 nA | fast_hot, clock high |
+| THD at 200 mV peak output (stretch) | at most -60 dBc at tt | -81.7 dBc | tt |
+| 3.4 kHz over 1.6 kHz, equal tones | at least 12 dB | 18.98 dB | slow_cold |
+| Phase margin, integrator 1, worse phase | at least 60 deg | 74.2 deg | fast_hot |
+| Phase margin, integrator 2, worse phase | at least 60 deg | 86.2 deg | fast_hot |
+| Bias start-up to within 5 % | at most 50 us | 1.24 us | slow_cold |
+| Start-up, en tied high, vdd ramped in 1 us and 1 ms (own row) | at most 2.5 ms | 0.916 ms | tt, 1 ms ramp |
+| Start-up, vmid 1 ms after vdd (own row) | at most 2.5 ms | 0.021 ms | slow_cold |
+| Model f0 against the transistors | within 1 % | not measured: no model yet | |
+| Sequencer bench, reset test, flow and slack | see the limits | not measured: not built yet | |
+
+The rows not yet measured stand in signoff/pending with their reasons.
 
 ## Ports
 
