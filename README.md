@@ -72,17 +72,23 @@ The rows not yet measured stand in signoff/pending with their reasons.
 | vout | output | filtered signal, valid at the end of the phase when clk is high (p1) |
 | clk | input | 16 kHz, 50 % duty; the rising edge starts p1 |
 | en | input | high enables; low powers everything down and resets both integrators |
-| f0_trim[3:0] | input | f0 code, 0 to 15, about 1 % of f0 a step; f0 rises with the code |
-| q_trim[3:0] | input | Q code, 0 to 15, 3.2 % to 2.1 % a step; Q falls as the code rises |
+| f0_trim[3:0] | input | f0 code, 0 to 15; f0 rises with the code |
+| q_trim[3:0] | input | Q code, 0 to 15; Q falls as the code rises |
 
 ## Operation
 
-With en high, the bias starts within about 1.3 us and raises ok once its current is up and
+With en high, the bias starts within 1.24 us at the slowest corner (CI run in
+runs/ci_84609f7.md) and raises ok once its current is up and
 vmid is present. The sequencer holds both integrators in reset until it has seen three rising
 clock edges after ok, and releases them on a rising edge, which starts p1. en may be tied
 high while vdd comes up, and vmid may arrive after vdd; the integrators stay in reset until
 vmid exists. With en low the clock generator holds both phases low, every analog branch is
 off, and the reset switches short both integrating capacitors.
+
+`python3 scripts/capacitors.py` prints the trim steps of the realised H(z) with the nominal
+capacitor values (no transistors): the f0 code moves f0 by about 1 % a step, from -7.8 % at
+code 0 to +6.6 % at code 15, and the Q code moves Q by 3.2 % a step at the bottom of its
+range down to 2.1 % at the top, from +25 % to -15 %.
 
 The trim codes are held on the pins. Until the recorded trim run exists, every bench holds
 the design-centre codes, f0 8 and Q 8 (benches/trim_codes.spice, written by
