@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists seq test tone clean
 
-all: netlists seq build/benches/clock.spice
+all: netlists seq build/benches/clock.spice build/benches/clock_listen.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -38,6 +38,11 @@ build/seq/genbq_seq.spice: build/seq/genbq_seq.json scripts/cells_to_spice.py
 build/benches/clock.spice: scripts/clock_source.py
 	@mkdir -p build/benches
 	$(PYTHON) scripts/clock_source.py --write $@
+
+# A listen window of nine periods: the leakage bench then runs with no clock breakpoints.
+build/benches/clock_listen.spice: scripts/clock_source.py
+	@mkdir -p build/benches
+	$(PYTHON) scripts/clock_source.py --periods 9 --write $@
 
 # CAPACITOR ARRAYS (generated file, committed)
 netlist/genbq_caps.spice: scripts/capacitors.py genbq/filter.py

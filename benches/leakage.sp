@@ -9,7 +9,7 @@ genbq leakage: a short listen window, then en low and the clock stopped low or h
 vsupply vdd 0 {vdd}
 vmidref midref 0 0.9
 rmid midref vmid 1k
-.include ../build/benches/clock.spice
+.include ../build/benches/clock_listen.spice
 * The clock is handed over to a constant while it already sits at that level, so no edge is cut.
 bclk clkheld 0 v = time < stop_time ? v(clksource) : held_level*vdd
 rclk clkheld clk 100
@@ -21,12 +21,14 @@ rsource midref vin 10k
 xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_trim2 q_trim1 q_trim0 genbq
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
-.tran 20u 10m
+* Floating nodes of the disabled core drift for about 30 ms (1.51 nA at 3 ms, 1.58 nA from
+* 30 ms to 300 ms at fast_hot), so the current is averaged from 50 to 60 ms.
+.tran 100u 60m
 .control
 save vsupply#branch
 run
 rusage time
-meas tran supply_current avg i(vsupply) from=8m to=10m
+meas tran supply_current avg i(vsupply) from=50m to=60m
 let off_na = -supply_current*1e9
 echo "off_na = $&off_na"
 .endc

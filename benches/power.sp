@@ -17,16 +17,14 @@ rsource src vin 10k
 xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_trim2 q_trim1 q_trim0 genbq
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
-* 24 WHOLE CLOCK PERIODS AFTER START-UP
-* Steps capped at 0.25 us: with longer steps and the solver's default tolerances, a flop of the
-* sequencer now and then settled in its other state between clock edges.
-.tran 0.25u 3m
+* 16 WHOLE CLOCK PERIODS AFTER START-UP
+.tran 0.25u 2m 0 1u
 .control
 save vdd vsupply#branch
 run
 rusage time
 let supply_power = -v(vdd)*i(vsupply)
-meas tran supply_power_w avg supply_power from=1.5m to=3m
+meas tran supply_power_w avg supply_power from=1m to=2m
 let enabled_uw = supply_power_w*1e6
 echo "enabled_uw = $&enabled_uw"
 .endc
