@@ -29,6 +29,7 @@ on pins.
 | genbq | netlist/genbq.spice | top level: the four blocks below |
 | genbq_core | netlist/genbq_core.spice | two OTAs, every switch, reset and trim switches, trim inverters |
 | capacitor arrays | netlist/genbq_caps.spice | identical cap_mim_m3_1 units, written by scripts/capacitors.py |
+| capacitor grid | layout/genbq_capgrid.tcl | common-centroid layout of the arrays, placed from the map that scripts/capacitors.py writes |
 | genbq_ota | xschem/genbq_ota.sch | single-ended folded cascode, nfet lvt input pair |
 | genbq_tg | xschem/genbq_tg.sch | lvt transmission gate |
 | genbq_bias | xschem/genbq_bias.sch | beta multiplier on res_high_po, start-up, enable, ok |
@@ -86,8 +87,8 @@ vmid exists. With en low the clock generator holds both phases low, every analog
 off, and the reset switches short both integrating capacitors.
 
 `python3 scripts/capacitors.py` prints the trim steps of the realised H(z) with the nominal
-capacitor values (no transistors): the f0 code moves f0 by about 1 % a step, from -7.8 % at
-code 0 to +6.6 % at code 15, and the Q code moves Q by 3.2 % a step at the bottom of its
+capacitor values (no transistors): the f0 code moves f0 by 0.81 to 0.95 % a step, from -7.0 %
+at code 0 to +6.0 % at code 15, and the Q code moves Q by 3.1 % a step at the bottom of its
 range down to 2.1 % at the top, from +25 % to -15 %.
 
 The trim codes are held on the pins. Until the recorded trim run exists, every bench holds
