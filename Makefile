@@ -43,6 +43,26 @@ build/benches/clock.spice: scripts/clock_source.py
 netlist/genbq_caps.spice: scripts/capacitors.py genbq/filter.py
 	$(PYTHON) scripts/capacitors.py --write $@
 
+# CAPACITOR GRID LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CAPGRID_PORTS := vg1 vg2 c3r c4r c5r c6r c4t0 c4t1 c4t2 c4t3 c6t0 c6t1 c6t2 c6t3 v1 vout c3l c4l c5l c6l vmid
+
+build/layout/capgrid_map.tcl: scripts/capacitors.py genbq/filter.py
+	$(PYTHON) scripts/capacitors.py --map $@ > /dev/null
+
+build/layout/genbq_capgrid.gds: layout/genbq_capgrid.tcl build/layout/capgrid_map.tcl
+	cd build/layout && rm -f genbq_capgrid.mag && $(MAGIC) ../../layout/genbq_capgrid.tcl > genbq_capgrid.log 2>&1 \
+	  || { tail -20 genbq_capgrid.log; exit 1; }
+
+# The grid alone as a schematic, for its LVS: the arrays of genbq_caps.spice on the core's nets.
+build/layout/genbq_capgrid.spice: netlist/genbq_caps.spice
+	@mkdir -p build/layout
+	{ cat $<; echo ".subckt genbq_capgrid $(CAPGRID_PORTS)"; \
+	  echo "xca vg1 v1 genbq_cint"; echo "xcb vg2 vout genbq_cint"; \
+	  for c in 3 4 5 6; do echo "xc$$c c$${c}r c$${c}l genbq_c$$c"; done; \
+	  for b in 0 1 2 3; do echo "xc4t$$b c4t$$b c4l genbq_c4_bit$$b"; echo "xc6t$$b c6t$$b c6l genbq_c6_bit$$b"; done; \
+	  echo ".ends genbq_capgrid"; } > $@
+
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)

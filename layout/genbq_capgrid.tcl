@@ -1,0 +1,225 @@
+# PINS ON THE BOTTOM EDGE
+# Net and x of the pin's centre (um). Every pin is metal3 from y = 0 to y = 0.5.
+set pins {
+    vg1  66.2   vg2  67.3   c3r  68.4   c4r  69.5   c5r  70.6   c6r  71.7   c4t0 72.8
+    c4t1 79.3   c4t2 80.4   c4t3 81.5   c6t0 82.6   c6t1 83.7   c6t2 84.8   c6t3 85.9
+    vmid 166.43
+    v1   167.12 vout 167.82 c3l  168.52 c4l  169.22 c5l  169.92 c6l  170.62
+}
+set top_nets {vg1 vg2 c3r c4r c5r c6r c4t0 c4t1 c4t2 c4t3 c6t0 c6t1 c6t2 c6t3}
+set driven_nets {v1 vout c3l c4l c5l c6l}
+
+# Written by scripts/capacitors.py --map; the Makefile runs Magic in build/layout.
+source capgrid_map.tcl
+
+# GEOMETRY (um)
+# A unit of side s has a metal3 plate s + 1.86 wide and s + 0.4 tall, its capm 0.2 in from the
+# left and bottom edges and its bottom-plate strip on the right. Every capm sits on its
+# column's axis, so the smaller trim units share the centroid of the main units.
+set pitch_x 13.1
+set gap 1.2
+set plate_w [expr {$unit_side + 1.86}]
+set plate_h [expr {$unit_side + 0.4}]
+set slot_h [expr {$slot_side + 0.4}]
+set columns [expr {$grid_columns + 2}]
+set y0 11.3
+
+# Channel k runs left of column k: a vmid shield on metal2 to metal4 0.4 from column k - 1,
+# up to three top-plate tracks on metal3, and a metal3 vmid shield 1.2 from column k.
+# Metal3 must stay 1.34 from any capm that it does not belong to.
+proc column_x {k} { return [expr {$k * $::pitch_x}] }
+proc shield1_x {k} { return [expr {[column_x $k] - 4.04}] }
+proc shield2_x {k} { return [expr {[column_x $k] - 1.52}] }
+proc track_x {k slot} { return [expr {[column_x $k] - 3.38 + 0.62 * $slot}] }
+proc driven_x {k position} { return [expr {[column_x $k] + 7.1 + 0.42 * $position}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# ROWS: name, centre y, capm length
+set rows [list [list ring [expr {$y0 + $plate_h / 2}] $unit_side]]
+set y [expr {$y0 + $plate_h + $gap}]
+foreach slot {0 1} {
+    lappend rows [list lower$slot [expr {$y + $slot_h / 2}] $slot_side]
+    set y [expr {$y + $slot_h + $gap}]
+}
+for {set row 0} {$row < $grid_rows} {incr row} {
+    lappend rows [list grid$row [expr {$y + $plate_h / 2}] $unit_side]
+    set y [expr {$y + $plate_h + $gap}]
+}
+foreach slot {0 1} {
+    lappend rows [list upper$slot [expr {$y + $slot_h / 2}] $slot_side]
+    set y [expr {$y + $slot_h + $gap}]
+}
+lappend rows [list ring [expr {$y + $plate_h / 2}] $unit_side]
+set y_top [expr {$y + $plate_h}]
+foreach row $rows { dict set row_y [lindex $row 0] [lindex $row 1] }
+
+# UNITS: column, centre y, capm w and l, top net, bottom net
+set units {}
+foreach row $rows {
+    lassign $row name y length
+    for {set k 0} {$k < $columns} {incr k} {
+        if {$name eq "ring" || $k == 0 || $k == $columns - 1} {
+            lappend units [list $k $y $unit_side $length vmid vmid]
+        }
+    }
+}
+foreach cell $grid_map {
+    lassign $cell g row top bottom
+    lappend units [list [expr {$g + 1}] [dict get $row_y grid$row] $unit_side $unit_side $top $bottom]
+}
+foreach cell $trim_map {
+    lassign $cell band g slot side top bottom
+    lappend units [list [expr {$g + 1}] [dict get $row_y $band$slot] $side $side $top $bottom]
+}
+
+# TRACKS OF EACH COLUMN
+set reach {}
+foreach unit $units {
+    lassign $unit k y w l top bottom
+    if {$top eq "vmid"} continue
+    dict lappend column_top $k $top
+    dict lappend column_bottom $k $bottom
+    foreach net [list $top $bottom] {
+        set low $y
+        set high $y
+        if {[dict exists $reach "$k $net"]} {
+            lassign [dict get $reach "$k $net"] low high
+        }
+        dict set reach "$k $net" [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    }
+}
+dict for {k nets} $column_top {
+    set slot 0
+    foreach net $top_nets {
+        if {$net in $nets} { dict set top_slot "$k $net" $slot; incr slot }
+    }
+}
+dict for {k nets} $column_bottom {
+    set position 0
+    foreach net $driven_nets {
+        if {$net in $nets} { dict set bottom_slot "$k $net" $position; incr position }
+    }
+}
+
+# UNITS AND THEIR CONNECTIONS
+load genbq_capgrid -force
+drc off
+set index 0
+foreach unit $units {
+    lassign $unit k y w l top bottom
+    set x [expr {[column_x $k] + 0.2 + $unit_side / 2}]
+    set corner "[expr {$x - 0.2 - $w / 2}]um [expr {$y - 0.2 - $l / 2}]um"
+    box {*}$corner {*}$corner
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c[incr index] w $w l $l
+
+    # dummy: top plate to bottom-plate strip and on to the shield at its right
+    if {$top eq "vmid"} {
+        rect m4 [expr {$x + $w / 2 - 0.5}] [expr {$y - 0.25}] [expr {[shield1_x [expr {$k + 1}]] + 0.3}] [expr {$y + 0.25}]
+        continue
+    }
+
+    # top plate across the channel to its track
+    set track [track_x $k [dict get $top_slot "$k $top"]]
+    rect m4 [expr {$track - 0.03}] [expr {$y - 0.2}] [expr {$x - $w / 2 + 0.7}] [expr {$y + 0.2}]
+    rect via3 $track [expr {$y - 0.16}] [expr {$track + 0.32}] [expr {$y + 0.16}]
+
+    # bottom plate down to its metal2 track; a trim unit's plate reaches over the tracks
+    if {$w < $unit_side} {
+        rect m3 [expr {$x + $w / 2 + 1.46}] [expr {$y - $l / 2 - 0.2}] [expr {[column_x $k] + $plate_w}] [expr {$y + $l / 2 + 0.2}]
+    }
+    set driven [driven_x $k [dict get $bottom_slot "$k $bottom"]]
+    rect via2 $driven [expr {$y - 0.14}] [expr {$driven + 0.28}] [expr {$y + 0.14}]
+}
+
+# VMID SHIELDS
+set shield_low [expr {$y0 - 0.9}]
+set shield_high [expr {$y_top + 0.9}]
+for {set k 1} {$k <= $columns} {incr k} {
+    set s1 [shield1_x $k]
+    rect m2 $s1 $y0 [expr {$s1 + 0.34}] $y_top
+    rect m3 $s1 [expr {$k == $columns ? 0 : $shield_low}] [expr {$s1 + 0.34}] $shield_high
+    rect m4 $s1 $shield_low [expr {$s1 + 0.3}] $shield_high
+    foreach y [list [expr {$y0 + 0.3}] [expr {$y_top - 0.6}]] {
+        rect via2 [expr {$s1 + 0.03}] $y [expr {$s1 + 0.31}] [expr {$y + 0.28}]
+    }
+    foreach y [list [expr {$y0 - 0.86}] [expr {$y_top + 0.54}]] {
+        rect via3 $s1 $y [expr {$s1 + 0.32}] [expr {$y + 0.32}]
+    }
+    if {$k == $columns} break
+    set s2 [shield2_x $k]
+    rect m3 $s2 $shield_low [expr {$s2 + 0.32}] $shield_high
+    foreach y [list [expr {$y0 - 0.86}] [expr {$y_top + 0.54}]] {
+        rect via3 $s2 $y [expr {$s2 + 0.32}] [expr {$y + 0.32}]
+    }
+}
+
+# Metal4 vmid lines below and above the array and in every gap between rows; the last keep
+# each top plate from the bottom plates above and below it.
+set right [expr {[shield1_x $columns] + 0.44}]
+rect m4 0 [expr {$y0 - 0.9}] $right [expr {$y0 - 0.5}]
+rect m4 0 [expr {$y_top + 0.5}] $right [expr {$y_top + 0.9}]
+foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+    set y [expr {([lindex $lower 1] + [lindex $lower 2] / 2 + [lindex $upper 1] - [lindex $upper 2] / 2) / 2}]
+    rect m4 0 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+}
+
+# TOP-PLATE BUSES
+# Bus i runs on metal4 below the array, and a metal3 drop takes it to its pin.
+set i 0
+foreach net $top_nets {
+    set low [expr {$y0 - 1.7 - 0.7 * $i}]
+    set high [expr {$low + 0.4}]
+    set drop [expr {[dict get $pins $net] - 0.16}]
+    set left $drop
+    set right $drop
+    dict for {key slot} $top_slot {
+        lassign $key k name
+        if {$name ne $net} continue
+        set track [track_x $k $slot]
+        rect m3 $track $low [expr {$track + 0.32}] [expr {[lindex [dict get $reach $key] 1] + 0.2}]
+        rect via3 $track [expr {$low + 0.04}] [expr {$track + 0.32}] [expr {$high - 0.04}]
+        set left [expr {min($left, $track)}]
+        set right [expr {max($right, $track)}]
+    }
+    rect m4 [expr {$left - 0.04}] $low [expr {$right + 0.36}] $high
+    rect m3 $drop 0 [expr {$drop + 0.32}] $high
+    rect via3 $drop [expr {$low + 0.04}] [expr {$drop + 0.32}] [expr {$high - 0.04}]
+    incr i
+}
+
+# BOTTOM-PLATE BUSES
+# Bus i runs on metal3 above the array and turns down the right-hand edge to its pin.
+set i 0
+foreach net $driven_nets {
+    set low [expr {$y_top + 1.3 + 0.7 * $i}]
+    set high [expr {$low + 0.4}]
+    set run [expr {[dict get $pins $net] - 0.2}]
+    set left $run
+    dict for {key position} $bottom_slot {
+        lassign $key k name
+        if {$name ne $net} continue
+        set track [driven_x $k $position]
+        rect m2 $track [expr {[lindex [dict get $reach $key] 0] - 0.2}] [expr {$track + 0.28}] $high
+        rect via2 $track [expr {$low + 0.06}] [expr {$track + 0.28}] [expr {$high - 0.06}]
+        set left [expr {min($left, $track)}]
+    }
+    rect m3 [expr {$left - 0.04}] $low [expr {$run + 0.4}] $high
+    rect m3 $run 0 [expr {$run + 0.4}] $high
+    incr i
+}
+
+# PIN LABELS
+dict for {net x} $pins {
+    set width [expr {$net in $top_nets ? 0.32 : ($net eq "vmid" ? 0.34 : 0.4)}]
+    box [expr {$x - $width / 2}]um 0um [expr {$x + $width / 2}]um 0.5um
+    label $net c m3
+    port make
+}
+
+select top cell
+gds write genbq_capgrid.gds
+quit -noprompt
