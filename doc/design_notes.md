@@ -76,3 +76,37 @@ the schematic at tt unless it says otherwise.
   ns into 150 fF at slow_cold. The pfet is now four times the nfet.
 - **Timing moving from period to period.** At ngspice's default tolerance the slow delay
   chain's edges landed up to 7 ns apart between periods. The block bench sets reltol 1e-4.
+
+## Capacitor grid
+
+The ratio units share one 11 x 13 grid, point-symmetric about its centre, with C4's odd unit on
+the centre cell and a ring of dummy units around the grid and both trim rows. Every
+capacitor's capm centroid falls on the grid's centre, checked on the drawn GDS, except the two
+LSBs. Each is a single unit that cannot be split between the rows, so the f0 LSB stands in the
+middle of the upper trim row and the Q LSB in the middle of the lower one, 57.5 um from the
+centre. A linear gradient moves such a unit by its slope times that distance: even 1 % per
+100 um would move the LSB by 0.6 % of its own value, which is 0.6 % of one trim step.
+
+- **Fixed trim counts odd.** One fixed f0 unit and five fixed Q units could not be split
+  between the rows. C4 now has two fixed units and a 4.2 um f0 unit that holds C4 at code 8;
+  the largest f0 step is 0.95 %, so half a step stays inside the 0.6 % trim residual (no fixed
+  unit would give 1.22 %). An even count of Q units either moved C6 at code 8 by 2.6 % or took
+  the Q LSB under 15 fF, so the fixed part of C6 is two f0-size units and the Q LSB stays at
+  2.59 um.
+- **Coupling between neighbouring units.** With vmid shields only in the channels, Magic
+  extracted 2.7 fF from top plates to other capacitors' bottom plates, up to 0.52 fF from c3r
+  to c4l, across the row gaps where units of different capacitors sit one above the other. A
+  metal4 vmid line in every row gap brought the total to 0.04 fF (worst pair 0.008 fF).
+- **Via2 beside the capm.** Magic measures capm.8 to the drawn via2 contact, 0.04 um wider
+  than the cut on each side, so the first bottom-plate vias stood 0.06 um from the capm. The
+  metal2 tracks moved 0.04 um outwards.
+- **Shield contacts.** A via2 in a 0.32 um shield left 0.06 um of metal3 around its cut
+  against 0.065. The shields' metal2 and metal3 are 0.34 um wide, and their metal4 stays
+  0.3 um so that the top-plate stubs keep their 0.3 um spacing to it.
+
+The grid is 170.8 x 164.5 um (0.028 mm2), over the 0.016 mm2 budgeted for it. Metal3 must stay
+1.34 um from any capm that it does not belong to, which sets the 1.2 um gaps between rows and
+between a column's capm edge and its channel; the channels take 53 um of the width and the
+dummy ring about a quarter of the area. Figures are from `signoff run` (drc, lvs, pex) and
+`signoff extract` on an analog configuration of the grid alone, whose schematic is
+build/layout/genbq_capgrid.spice.
