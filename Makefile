@@ -1,15 +1,17 @@
-# genbq build: schematic netlists, the synthesised sequencer and the capacitor arrays
+# genbq build: schematic netlists, the synthesised sequencer, the capacitor arrays and the drawn cells
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := genbq_ota genbq_tg genbq_bias genbq_clkgen
+DRAWN := genbq_tg
 export TMPDIR := /tmp
 
-.PHONY: all netlists seq test tone clean
+.PHONY: all netlists layout-cells seq test tone clean
 
-all: netlists seq build/benches/clock.spice
+all: netlists layout-cells seq build/benches/clock.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -18,6 +20,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# DRAWN CELLS
+layout-cells: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # SEQUENCER: RTL TO KIT CELLS
 seq: build/seq/genbq_seq.spice

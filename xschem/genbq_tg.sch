@@ -32,10 +32,3 @@ C {devices/lab_pin.sym} 280 30 0 1 {name=l5 lab=a}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=onb}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l7 lab=b}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
-T {WIRE LOAD ESTIMATE} -40 120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 200 0 0 {name=CWA value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l9 lab=a}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l10 lab=vss}
-C {devices/capa.sym} 160 200 0 0 {name=CWB value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 160 170 0 1 {name=l11 lab=b}
-C {devices/lab_pin.sym} 160 230 0 1 {name=l12 lab=vss}

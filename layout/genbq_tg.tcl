@@ -1,0 +1,86 @@
+# Row cell: width, height and pin stubs (x of each metal2 stub, edge where it ends), in um
+set genbq_tg_frame {width 1.72 height 5.2 a {0.28 top} b {0.92 top} on {0.60 bottom} onb {1.38 bottom}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via1 with the wider metal enclosure across x on metal1 and along y on metal2
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name center $layer
+    port make
+}
+
+# Tap strip across the whole width, so neighbours' strips merge
+proc tap_strip {diff contact width y1 y2} {
+    rect $diff 0 $y1 $width $y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect locali 0 [expr {$yc - 0.085}] $width [expr {$yc + 0.085}]
+    for {set x 0.3} {$x < $width - 0.2} {set x [expr {$x + 0.56}]} {
+        rect $contact [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+        rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    }
+}
+
+set width [dict get $genbq_tg_frame width]
+set height [dict get $genbq_tg_frame height]
+set xa [lindex [dict get $genbq_tg_frame a] 0]
+set xb [lindex [dict get $genbq_tg_frame b] 0]
+set xon [lindex [dict get $genbq_tg_frame on] 0]
+set xonb [lindex [dict get $genbq_tg_frame onb] 0]
+set center 0.60 ;# gate line of both devices
+set ynfet 0.65
+set ypfet 2.30
+
+load genbq_tg -force
+box values 0 0 0 0
+
+# DEVICES
+# The generators put the lower-left corner of the device at the box.
+box values [expr {$center - 0.365}]um ${ynfet}um [expr {$center - 0.365}]um ${ynfet}um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt MN w 0.84 l 0.15 nf 1 guard 0 topc 0
+box values [expr {$center - 0.645}]um ${ypfet}um [expr {$center - 0.645}]um ${ypfet}um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MP w 1.68 l 0.35 nf 1 guard 0 topc 0
+
+# WELL, TAPS AND RAILS
+# The nwell overhangs both sides by the tap enclosure, so the cell is clean alone and in a row.
+rect nwell -0.18 $ypfet [expr {$width + 0.18}] $height
+tap_strip psubstratepdiff psubstratepcontact $width 0.10 0.38
+tap_strip nsubstratendiff nsubstratencontact $width [expr {$height - 0.44}] [expr {$height - 0.18}]
+rect metal1 0 0 $width 0.48
+rect metal1 0 [expr {$height - 0.48}] $width $height
+
+# SIGNAL STUBS
+# a and b join the nfet and pfet diffusions on metal2 and leave at the top edge.
+foreach x [list $xa $xb] {
+    via1 $x [expr {$ynfet + 0.95}]
+    via1 $x [expr {$ypfet + 1.34}]
+    rect metal2 [expr {$x - 0.13}] [expr {$ynfet + 0.95}] [expr {$x + 0.13}] $height
+}
+
+# on to the nfet gate, onb to the pfet gate, both from the bottom edge
+via1 $xon [expr {$ynfet + 0.165}]
+rect metal2 [expr {$xon - 0.13}] 0 [expr {$xon + 0.13}] [expr {$ynfet + 0.165}]
+via1 $xonb [expr {$ypfet + 0.18}]
+rect metal1 [expr {$center - 0.155}] [expr {$ypfet + 0.065}] $xonb [expr {$ypfet + 0.295}]
+rect metal2 [expr {$xonb - 0.13}] 0 [expr {$xonb + 0.13}] [expr {$ypfet + 0.18}]
+
+# PINS
+pin a metal2 [expr {$xa - 0.13}] [expr {$height - 0.3}] [expr {$xa + 0.13}] $height
+pin b metal2 [expr {$xb - 0.13}] [expr {$height - 0.3}] [expr {$xb + 0.13}] $height
+pin on metal2 [expr {$xon - 0.13}] 0 [expr {$xon + 0.13}] 0.3
+pin onb metal2 [expr {$xonb - 0.13}] 0 [expr {$xonb + 0.13}] 0.3
+pin vdd metal1 0 [expr {$height - 0.48}] $width $height
+pin vss metal1 0 0 $width 0.48
+
+select top cell
+file mkdir build/layout
+gds write build/layout/genbq_tg.gds
