@@ -9,7 +9,7 @@ LEAVES := genbq_ota genbq_tg genbq_bias genbq_clkgen
 DRAWN := genbq_tg genbq_inv
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout-cells seq test tone clean
+.PHONY: all netlists layout-cells layout seq test tone clean
 
 all: netlists layout-cells seq build/benches/clock.spice build/benches/clock_listen.spice
 
@@ -29,6 +29,11 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# CORE LAYOUT
+layout: build/layout/genbq_core.gds
+
+build/layout/genbq_core.gds: layout/genbq_core.tcl layout/genbq_capgrid.tcl $(DRAWN:%=build/layout/%.gds) build/layout/genbq_capgrid.gds
 
 # SEQUENCER: RTL TO KIT CELLS
 seq: build/seq/genbq_seq.spice

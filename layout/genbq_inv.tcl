@@ -1,5 +1,5 @@
 # Row cell: width, height and pin stubs (x of each metal2 stub, edge where it ends), in um
-set genbq_inv_frame {width 2.0 height 5.2 in {0.90 bottom} out {1.395 top}}
+set genbq_inv_frame {width 2.0 height 5.2 in {0.90 bottom} out {1.395 bottom}}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -65,11 +65,11 @@ rect metal2 [expr {$xin - 0.13}] 0 [expr {$xin + 0.13}] 2.05
 # DRAINS AND OUTPUT
 via1 $xout [expr {$ynfet - 0.155}]
 via1 $xout [expr {$ypfet + 0.155}]
-rect metal2 [expr {$xout - 0.13}] [expr {$ynfet - 0.155}] [expr {$xout + 0.13}] $height
+rect metal2 [expr {$xout - 0.13}] 0 [expr {$xout + 0.13}] [expr {$ypfet + 0.155}]
 
 # PINS
 pin in metal2 [expr {$xin - 0.13}] 0 [expr {$xin + 0.13}] 0.3
-pin out metal2 [expr {$xout - 0.13}] [expr {$height - 0.3}] [expr {$xout + 0.13}] $height
+pin out metal2 [expr {$xout - 0.13}] 0 [expr {$xout + 0.13}] 0.3
 pin vdd metal1 0 [expr {$height - 0.48}] $width $height
 pin vss metal1 0 0 $width 0.48
 

@@ -89,26 +89,4 @@ xmqp2 qb2 q_trim[2] vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 
 xmqn3 qb3 q_trim[3] vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xmqp3 qb3 q_trim[3] vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
-* WIRE LOAD ESTIMATE
-* Bottom-plate nets carry 1.5 % of their array for the M3 plate over the substrate, plus routing.
-cwv1 v1 vss 25f
-cwvout vout vss 25f
-cwvg1 vg1 vss 8f
-cwvg2 vg2 vss 12f
-cwc4l c4l vss 50f
-cwc4r c4r vss 10f
-cwc5l c5l vss 45f
-cwc5r c5r vss 8f
-cwc3l c3l vss 75f
-cwc3r c3r vss 8f
-cwc6l c6l vss 15f
-cwc6r c6r vss 6f
-cwc4t0 c4t0 vss 2f
-cwc4t1 c4t1 vss 3f
-cwc4t2 c4t2 vss 4f
-cwc4t3 c4t3 vss 6f
-cwc6t0 c6t0 vss 2f
-cwc6t1 c6t1 vss 2f
-cwc6t2 c6t2 vss 3f
-cwc6t3 c6t3 vss 4f
 .ends genbq_core
