@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := genbq_ota genbq_tg genbq_bias genbq_clkgen
-DRAWN := genbq_tg
+DRAWN := genbq_tg genbq_ota
 export TMPDIR := /tmp
 
 .PHONY: all netlists layout-cells seq test tone clean

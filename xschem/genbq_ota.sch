@@ -386,74 +386,3 @@ C {devices/lab_pin.sym} -580 830 0 1 {name=l147 lab=mirror}
 C {devices/lab_pin.sym} -620 860 0 0 {name=l148 lab=enb}
 C {devices/lab_pin.sym} -580 890 0 1 {name=l149 lab=vss}
 C {devices/lab_pin.sym} -580 860 0 1 {name=l150 lab=vss}
-
-T {WIRE LOAD ESTIMATE} -1140 1020 0 0 0.3 0.3 {}
-C {devices/capa.sym} -1100 1120 0 0 {name=CWIBIAS value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} -1100 1090 0 1 {name=l151 lab=ibias}
-C {devices/lab_pin.sym} -1100 1150 0 1 {name=l152 lab=vss}
-C {devices/capa.sym} -980 1120 0 0 {name=CWVBP value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} -980 1090 0 1 {name=l153 lab=vbp}
-C {devices/lab_pin.sym} -980 1150 0 1 {name=l154 lab=vss}
-C {devices/capa.sym} -860 1120 0 0 {name=CWVBPC value=1.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} -860 1090 0 1 {name=l155 lab=vbpc}
-C {devices/lab_pin.sym} -860 1150 0 1 {name=l156 lab=vss}
-C {devices/capa.sym} -740 1120 0 0 {name=CWVBNC value=1.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} -740 1090 0 1 {name=l157 lab=vbnc}
-C {devices/lab_pin.sym} -740 1150 0 1 {name=l158 lab=vss}
-C {devices/capa.sym} -620 1120 0 0 {name=CWENB value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} -620 1090 0 1 {name=l159 lab=enb}
-C {devices/lab_pin.sym} -620 1150 0 1 {name=l160 lab=vss}
-C {devices/capa.sym} 100 1120 0 0 {name=CWVBNCX value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 100 1090 0 1 {name=l171 lab=vbncx}
-C {devices/lab_pin.sym} 100 1150 0 1 {name=l172 lab=vss}
-C {devices/capa.sym} 220 1120 0 0 {name=CWVBNCY value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l173 lab=vbncy}
-C {devices/lab_pin.sym} 220 1150 0 1 {name=l174 lab=vss}
-C {devices/capa.sym} 340 1120 0 0 {name=CWTAIL value=1.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 340 1090 0 1 {name=l175 lab=tail}
-C {devices/lab_pin.sym} 340 1150 0 1 {name=l176 lab=vss}
-C {devices/capa.sym} 460 1120 0 0 {name=CWFOLDL value=1.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 460 1090 0 1 {name=l177 lab=foldl}
-C {devices/lab_pin.sym} 460 1150 0 1 {name=l178 lab=vss}
-C {devices/capa.sym} 580 1120 0 0 {name=CWFOLDR value=1.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 580 1090 0 1 {name=l179 lab=foldr}
-C {devices/lab_pin.sym} 580 1150 0 1 {name=l180 lab=vss}
-C {devices/capa.sym} 700 1120 0 0 {name=CWMIRROR value=1.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 700 1090 0 1 {name=l181 lab=mirror}
-C {devices/lab_pin.sym} 700 1150 0 1 {name=l182 lab=vss}
-C {devices/capa.sym} 820 1120 0 0 {name=CWMIRRORL value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l183 lab=mirrorl}
-C {devices/lab_pin.sym} 820 1150 0 1 {name=l184 lab=vss}
-C {devices/capa.sym} 940 1120 0 0 {name=CWMIRRORR value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 940 1090 0 1 {name=l185 lab=mirrorr}
-C {devices/lab_pin.sym} 940 1150 0 1 {name=l186 lab=vss}
-C {devices/capa.sym} 1060 1120 0 0 {name=CWOUT value=3f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1060 1090 0 1 {name=l187 lab=out}
-C {devices/lab_pin.sym} 1060 1150 0 1 {name=l188 lab=vss}
-C {devices/capa.sym} 1180 1120 0 0 {name=CWINP value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1180 1090 0 1 {name=l189 lab=inp}
-C {devices/lab_pin.sym} 1180 1150 0 1 {name=l190 lab=vss}
-C {devices/capa.sym} 1300 1120 0 0 {name=CWINN value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1300 1090 0 1 {name=l191 lab=inn}
-C {devices/lab_pin.sym} 1300 1150 0 1 {name=l192 lab=vss}
-C {devices/capa.sym} 1420 1120 0 0 {name=CWEN value=1f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1420 1090 0 1 {name=l193 lab=en}
-C {devices/lab_pin.sym} 1420 1150 0 1 {name=l194 lab=vss}
-C {devices/capa.sym} 1540 1120 0 0 {name=CWSINKP1 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1540 1090 0 1 {name=lwsinkp1 lab=sinkp1}
-C {devices/lab_pin.sym} 1540 1150 0 1 {name=lwsinkp1v lab=vss}
-C {devices/capa.sym} 1660 1120 0 0 {name=CWSINKP2 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1660 1090 0 1 {name=lwsinkp2 lab=sinkp2}
-C {devices/lab_pin.sym} 1660 1150 0 1 {name=lwsinkp2v lab=vss}
-C {devices/capa.sym} 1780 1120 0 0 {name=CWSINKP3 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1780 1090 0 1 {name=lwsinkp3 lab=sinkp3}
-C {devices/lab_pin.sym} 1780 1150 0 1 {name=lwsinkp3v lab=vss}
-C {devices/capa.sym} 1900 1120 0 0 {name=CWSINKC1 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1900 1090 0 1 {name=lwsinkc1 lab=sinkc1}
-C {devices/lab_pin.sym} 1900 1150 0 1 {name=lwsinkc1v lab=vss}
-C {devices/capa.sym} 2020 1120 0 0 {name=CWSINKC2 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2020 1090 0 1 {name=lwsinkc2 lab=sinkc2}
-C {devices/lab_pin.sym} 2020 1150 0 1 {name=lwsinkc2v lab=vss}
-C {devices/capa.sym} 2140 1120 0 0 {name=CWSINKC3 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2140 1090 0 1 {name=lwsinkc3 lab=sinkc3}
-C {devices/lab_pin.sym} 2140 1150 0 1 {name=lwsinkc3v lab=vss}
