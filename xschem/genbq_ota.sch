@@ -60,8 +60,8 @@ C {sky130_fd_pr/nfet_01v8.sym} -850 300 0 0 {name=MSINKP1 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {with MSINKP2 to MSINKP4, four units
-in series: a quarter unit, 0.125 uA} -810 340 0 0 0.2 0.2 {}
+T {with MSINKP2 to MSINKP4, four units in series:
+0.117 uA at tt, a little under a quarter unit} -810 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -830 270 0 1 {name=lmsinkp1d lab=vbp}
 C {devices/lab_pin.sym} -870 300 0 0 {name=lmsinkp1g lab=ibias}
 C {devices/lab_pin.sym} -830 330 0 1 {name=lmsinkp1s lab=sinkp1}

@@ -26,8 +26,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP L=0.35 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {shortest lvt pfet; twice the nfet width
-to even out the on-resistance near mid-rail} 300 40 0 0 0.2 0.2 {}
+T {shortest lvt pfet at twice the nfet width. Per um it conducts
+4 to 6 times less than the nfet, half the nfet's current at mid-rail at tt;
+it carries the gate above mid-rail, where body effect shuts the nfet} 300 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l5 lab=a}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=onb}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l7 lab=b}
