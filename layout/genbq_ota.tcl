@@ -53,9 +53,9 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Kit device with the lower-left corner of its diffusion at (x0, y0). The generator
-# places the corner of its drawn extent at the box, which for a pfet is its nwell and
-# below the diffusion is the gate contact when there is one.
+# Kit device with the lower-left corner of its diffusion at (x0, y0). The generator puts
+# the lower-left corner of its drawn extent at the box, which is the nwell of a pfet and
+# the gate contact below the diffusion where there is one.
 proc mos {name device x0 y0 w l nf topc botc} {
     set pfet [string match *pfet* $device]
     set dx [expr {$pfet ? 0.18 : 0.0}]
@@ -124,8 +124,8 @@ rect metal1 1.1 1.2 1.7 15.29
 # FOLDING SOURCES: MSRC1 (A), MSRC2 (B), MDIODEP (C), MSRCN (D)
 # Five rows of twelve L = 6 fingers share vdd strips, with a short dummy finger at each end.
 # Each drain column holds one net where it can, so the drains join on vertical metal2
-# straps and the two folding nodes never run side by side: horizontal tracks in every row
-# put 50 fF on each folding node and cost 6 deg of phase margin. A and B are
+# straps and the two folding nodes never run side by side. Tracks along every row put
+# about 70 fF on each folding node and cost 10 deg of phase margin. A and B are
 # point-symmetric about the array centre, with C and D in its middle.
 set ax0 4.0
 set columns {
@@ -225,8 +225,7 @@ hline metal3 28.0 $lane_foldl $collector_a 0.4
 hline metal2 [tcl::mathfunc::min {*}$straps_b] [expr {$lane_foldr + 0.2}] $collector_b 0.26
 via2 $lane_foldr $collector_b
 
-# Gate bands, all vbp, joined on metal2 at the left end. The bands that face each other
-# across a gate zone stay apart, so the foldl track between them does not overlap them.
+# Gate bands, all vbp, joined on metal2 at the left end
 rect metal1 2.1 1.565 79.46 1.795
 rect metal1 2.1 6.385 79.46 6.615
 rect metal1 2.1 7.045 85.5 7.275
@@ -247,7 +246,7 @@ via2 $lane_vbpc 2.58
 hline metal2 $lane_vbpc 84.6 2.58 0.28
 via1 84.6 2.58
 
-# MCLVBP and MCLVBPC share their vdd strip; MINVP beside them. Gates on the en band.
+# Enable pfets: MCLVBP and MCLVBPC on one diffusion, and MINVP
 mos MCLVBP_MCLVBPC pfet_01v8 84.0 8.3 0.42 0.5 2 0 1
 mos MINVP pfet_01v8 86.6 8.3 0.42 1 1 0 1
 vline metal1 [strip 84.0 0.5 1] 8.3 9.33 0.23
@@ -293,7 +292,7 @@ vline metal3 $lane_foldr 12.0 23.0 0.4
 vline metal3 $lane_vbpc 2.58 19.1 0.4
 vline metal3 $lane_vbp 7.16 17.0 0.4
 
-# en and enb leave the right column under the substrate strip
+# en and enb leave the right column below the substrate strip
 vline metal2 88.8 8.51 15.0 0.26
 hline metal2 50.2 88.93 15.0 0.3
 vline metal2 93.0 7.98 15.5 0.26

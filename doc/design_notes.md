@@ -76,3 +76,25 @@ the schematic at tt unless it says otherwise.
   ns into 150 fF at slow_cold. The pfet is now four times the nfet.
 - **Timing moving from period to period.** At ngspice's default tolerance the slow delay
   chain's edges landed up to 7 ns apart between periods. The block bench sets reltol 1e-4.
+
+## Layout of the OTA and the transmission gate
+
+These were found by signoff's DRC and LVS of each cell alone, and by the loop bench at tt
+run with `signoff sim` on a copy of signoff/genbq.toml that gives genbq_ota its layout key.
+
+- **Folding nodes loaded by their own tracks.** A foldl and a foldr metal2 track ran side
+  by side under every row of folding sources, which put about 70 fF of wiring on each node
+  (32 fF of it between the two) and cut the first integrator's phase margin from 75.6 deg
+  (schematic) to 65.6 deg. The drains of each column now join on a vertical strap, with
+  one collector for each node at opposite ends of the array: 28 fF on each node, 2.5 fF
+  between them, and 72.0 deg.
+- **Folding nodes unequal.** The dummies beside the input pair sit next to its outer drains
+  and added about 4 fF to the node that ended there. The outer drains are now foldr, whose
+  route from the folding sources is the shorter, and the dummies stand 0.5 um off.
+- **Input pair split in LVS.** When the lanes moved, the foldl track over the pair no longer
+  reached the outer drain, so one finger of MINP lost its drain. LVS reported three lvt
+  devices against two; the track now starts at that drain.
+- **Transmission gate alone failed the nwell overlap of its tap.** A tap band that runs to
+  the cell edge needs nwell 0.18 um beyond it (diff/tap.10), which only the neighbour gives
+  in a row. The nwell overhangs both sides by 0.18 um, so the cell is clean alone and in a
+  row of three.
