@@ -6,12 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := genbq_ota genbq_tg genbq_bias genbq_clkgen
-DRAWN := genbq_tg genbq_inv
+DRAWN := genbq_tg genbq_inv genbq_ota
 export TMPDIR := /tmp
 
 .PHONY: all netlists layout-cells layout seq test tone clean
 
-all: netlists layout-cells seq build/benches/clock.spice build/benches/clock_listen.spice
+all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
