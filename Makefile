@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists layout-cells layout seq test tone clean
 
-all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice
+all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/loop_loads.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -34,6 +34,11 @@ build/layout/%.gds: layout/%.tcl
 layout: build/layout/genbq_core.gds
 
 build/layout/genbq_core.gds: layout/genbq_core.tcl layout/genbq_capgrid.tcl $(DRAWN:%=build/layout/%.gds) build/layout/genbq_capgrid.gds
+
+# LOOP BENCH LOADS FROM THE EXTRACTED CORE
+build/benches/loop_loads.spice: build/layout/genbq_core.gds scripts/loop_loads.py netlist/genbq_core.spice netlists
+	signoff extract signoff/genbq.toml genbq_core
+	$(PYTHON) scripts/loop_loads.py build/extracted/genbq_core.spice --write $@
 
 # SEQUENCER: RTL TO KIT CELLS
 seq: build/seq/genbq_seq.spice

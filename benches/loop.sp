@@ -1,7 +1,10 @@
 genbq loop: each integrator's OTA loop in both phases, broken at the OTA output by a double-injection probe
 .include ../netlist/genbq_caps.spice
 .include ../build/xschem/genbq_tg.spice
+* Where genbq_bias is a listed cell, signoff drops this copy and supplies its own.
+.include ../build/xschem/genbq_bias.spice
 .include trim_codes.spice
+.include ../build/benches/loop_loads.spice
 
 * SUPPLY, MID-RAIL, BIAS
 vsupply vdd 0 {vdd}
@@ -16,6 +19,8 @@ cwokb okb 0 5f
 * The integrators below repeat the switches and capacitors of genbq_core with each switch
 * held in one phase (on = vdd vss, off = vss vdd) and the trim switches driven by the codes
 * that every bench holds, through copies of the core's trim inverters.
+* Wiring loads and each capacitor's fringe between its plates are those of the extracted
+* genbq_core (build/benches/loop_loads.spice).
 * A bench-only 1 GOhm across each integrating capacitor sets the DC point (a pole near 80 Hz);
 * it is no part of the IP. At 10 GOhm, picoamps of junction and gmin current moved the point
 * by up to 57 mV at the extreme corners.
@@ -49,12 +54,23 @@ xs5a c5l v1 vdd vss vdd vss genbq_tg
 xs5b c5l vmid vss vdd vdd vss genbq_tg
 xs5c c5r vmid vdd vss vdd vss genbq_tg
 xs5d c5r vmid vss vdd vdd vss genbq_tg
-cwv1 v1 vss 25f
-cwvg vg vss 8f
-cwc4l c4l vss 50f
-cwc4r c4r vss 10f
-cwc5l c5l vss 45f
-cwc5r c5r vss 8f
+cwv1 v1 vss {load_v1}
+cwvg vg vss {load_vg1}
+cwc4l c4l vss {load_c4l}
+cwc4r c4r vss {load_c4r}
+cwc5l c5l vss {load_c5l}
+cwc5r c5r vss {load_c5r}
+cwc4t0 c4t0 vss {load_c4t0}
+cwc4t1 c4t1 vss {load_c4t1}
+cwc4t2 c4t2 vss {load_c4t2}
+cwc4t3 c4t3 vss {load_c4t3}
+cfvgv1 vg v1 {fringe_vg1_v1}
+cfc4rc4l c4r c4l {fringe_c4r_c4l}
+cfc5rc5l c5r c5l {fringe_c5r_c5l}
+cfc4t0c4l c4t0 c4l {fringe_c4t0_c4l}
+cfc4t1c4l c4t1 c4l {fringe_c4t1_c4l}
+cfc4t2c4l c4t2 c4l {fringe_c4t2_c4l}
+cfc4t3c4l c4t3 c4l {fringe_c4t3_c4l}
 .ends
 
 * INTEGRATOR 1, PHASE P2: ONLY CA AROUND THE OTA
@@ -73,12 +89,15 @@ xs5a c5l v1 vss vdd vdd vss genbq_tg
 xs5b c5l vmid vdd vss vdd vss genbq_tg
 xs5c c5r vmid vss vdd vdd vss genbq_tg
 xs5d c5r vmid vdd vss vdd vss genbq_tg
-cwv1 v1 vss 25f
-cwvg vg vss 8f
-cwc4l c4l vss 50f
-cwc4r c4r vss 10f
-cwc5l c5l vss 45f
-cwc5r c5r vss 8f
+cwv1 v1 vss {load_v1}
+cwvg vg vss {load_vg1}
+cwc4l c4l vss {load_c4l}
+cwc4r c4r vss {load_c4r}
+cwc5l c5l vss {load_c5l}
+cwc5r c5r vss {load_c5r}
+cfvgv1 vg v1 {fringe_vg1_v1}
+cfc4rc4l c4r c4l {fringe_c4r_c4l}
+cfc5rc5l c5r c5l {fringe_c5r_c5l}
 .ends
 
 * INTEGRATOR 2, INTEGRATING PHASE P2: C5, C3 AND C6 INTO VG2
@@ -119,15 +138,28 @@ xs4a c4l vout vss vdd vdd vss genbq_tg
 xs4b c4l vmid vdd vss vdd vss genbq_tg
 xs4d c4r vmid vdd vss vdd vss genbq_tg
 xnext vout vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
-cwvout vout vss 25f
-cwvg vg vss 12f
-cwc5l c5l vss 45f
-cwc5r c5r vss 8f
-cwc3l c3l vss 75f
-cwc3r c3r vss 8f
-cwc6l c6l vss 15f
-cwc6r c6r vss 6f
-cwc4l c4l vss 50f
+cwvout vout vss {load_vout}
+cwvg vg vss {load_vg2}
+cwc5l c5l vss {load_c5l}
+cwc5r c5r vss {load_c5r}
+cwc3l c3l vss {load_c3l}
+cwc3r c3r vss {load_c3r}
+cwc6l c6l vss {load_c6l}
+cwc6r c6r vss {load_c6r}
+cwc4l c4l vss {load_c4l}
+cwc6t0 c6t0 vss {load_c6t0}
+cwc6t1 c6t1 vss {load_c6t1}
+cwc6t2 c6t2 vss {load_c6t2}
+cwc6t3 c6t3 vss {load_c6t3}
+cfvgvout vg vout {fringe_vg2_vout}
+cfc5rc5l c5r c5l {fringe_c5r_c5l}
+cfc3rc3l c3r c3l {fringe_c3r_c3l}
+cfc6rc6l c6r c6l {fringe_c6r_c6l}
+cfc4rc4l c4r c4l {fringe_c4r_c4l}
+cfc6t0c6l c6t0 c6l {fringe_c6t0_c6l}
+cfc6t1c6l c6t1 c6l {fringe_c6t1_c6l}
+cfc6t2c6l c6t2 c6l {fringe_c6t2_c6l}
+cfc6t3c6l c6t3 c6l {fringe_c6t3_c6l}
 .ends
 
 * INTEGRATOR 2, PHASE P1: ONLY CB AROUND THE OTA, C4 AND THE NEXT STAGE ON VOUT
@@ -166,16 +198,29 @@ xc4t0 c4t0 c4l genbq_c4_bit0
 xf0on0 c4t0 c4r f0_trim0 f0b0 vdd vss genbq_tg
 xf0off0 c4t0 vmid f0b0 f0_trim0 vdd vss genbq_tg
 xnext vout vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
-cwvout vout vss 25f
-cwvg vg vss 12f
-cwc5l c5l vss 45f
-cwc5r c5r vss 8f
-cwc3l c3l vss 75f
-cwc3r c3r vss 8f
-cwc6l c6l vss 15f
-cwc6r c6r vss 6f
-cwc4l c4l vss 50f
-cwc4r c4r vss 10f
+cwvout vout vss {load_vout}
+cwvg vg vss {load_vg2}
+cwc5l c5l vss {load_c5l}
+cwc5r c5r vss {load_c5r}
+cwc3l c3l vss {load_c3l}
+cwc3r c3r vss {load_c3r}
+cwc6l c6l vss {load_c6l}
+cwc6r c6r vss {load_c6r}
+cwc4l c4l vss {load_c4l}
+cwc4r c4r vss {load_c4r}
+cwc4t0 c4t0 vss {load_c4t0}
+cwc4t1 c4t1 vss {load_c4t1}
+cwc4t2 c4t2 vss {load_c4t2}
+cwc4t3 c4t3 vss {load_c4t3}
+cfvgvout vg vout {fringe_vg2_vout}
+cfc5rc5l c5r c5l {fringe_c5r_c5l}
+cfc3rc3l c3r c3l {fringe_c3r_c3l}
+cfc6rc6l c6r c6l {fringe_c6r_c6l}
+cfc4rc4l c4r c4l {fringe_c4r_c4l}
+cfc4t0c4l c4t0 c4l {fringe_c4t0_c4l}
+cfc4t1c4l c4t1 c4l {fringe_c4t1_c4l}
+cfc4t2c4l c4t2 c4l {fringe_c4t2_c4l}
+cfc4t3c4l c4t3 c4l {fringe_c4t3_c4l}
 .ends
 
 * THE FOUR LOOPS, EACH WITH ITS PROBE: V FROM THE OTA OUTPUT (A) TO THE LOAD (B), I INTO B

@@ -155,6 +155,7 @@ def loop(folder):
             figures[f"ugf{name}_mhz"] = crossover / 1e6
             margins.append(margin)
         figures[figure] = min(margins)
+    figures["pm_worst_deg"] = min(figures[figure] for figure in LOOPS)
     return figures
 
 
