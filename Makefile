@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists layout-cells layout seq test tone clean
 
-all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/loop_loads.spice
+all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -59,6 +59,11 @@ build/seq/genbq_seq.spice: build/seq/genbq_seq.json scripts/cells_to_spice.py
 build/benches/clock.spice: scripts/clock_source.py
 	@mkdir -p build/benches
 	$(PYTHON) scripts/clock_source.py --write $@
+
+# Bench phases for the core alone
+build/benches/phases.spice: scripts/clock_source.py
+	@mkdir -p build/benches
+	$(PYTHON) scripts/clock_source.py --phases --periods 80 --write $@
 
 # A listen window of nine periods: the leakage bench then runs with no clock breakpoints.
 build/benches/clock_listen.spice: scripts/clock_source.py

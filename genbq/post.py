@@ -48,8 +48,8 @@ def last_rise(record, name, level):
     return rises[-1]
 
 
-def tone(folder, vdd, tone_stop):
-    record = measure.read_table(folder / "tone.data", ["src", "vout", "p1", "rst"])
+def tone(folder, vdd, tone_stop, record_name="tone.data"):
+    record = measure.read_table(folder / record_name, ["src", "vout", "p1", "rst"])
     instants = end_of_p1(record, vdd, release(record, vdd))
     x = measure.sample(record["time"], record["src"], instants)
     y = measure.sample(record["time"], record["vout"], instants)
@@ -161,7 +161,7 @@ def loop(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tone", "select", "startup", "startup_ramp", "loop", "bias"])
+    parser.add_argument("bench", choices=["tone", "core_tone", "select", "startup", "startup_ramp", "loop", "bias"])
     parser.add_argument("--tone-stop-ms", type=float, default=3.235)
     parser.add_argument("--window", type=int, default=80)
     parser.add_argument("--band-mv", type=float, default=2.0)
@@ -172,6 +172,8 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"]) if args.bench not in ("loop", "bias") else 0.0
         if args.bench == "tone":
             figures = tone(folder, vdd, args.tone_stop_ms * 1e-3)
+        elif args.bench == "core_tone":
+            figures = tone(folder, vdd, args.tone_stop_ms * 1e-3, "core_tone.data")
         elif args.bench == "select":
             figures = select(folder, vdd, args.window)
         elif args.bench == "loop":
