@@ -9,7 +9,7 @@ LEAVES := genbq_ota genbq_tg genbq_bias genbq_clkgen
 DRAWN := genbq_tg genbq_inv genbq_ota
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout-cells layout seq test tone clean
+.PHONY: all netlists layout-cells layout seq test tone figures clean
 
 all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice
 
@@ -32,6 +32,11 @@ build/layout/%.gds: layout/%.tcl
 
 # CORE LAYOUT
 layout: build/layout/genbq_core.gds
+
+# The committed picture of the layout; KLayout's Python module is in the EDA tools' Python.
+PYTHON_EXE ?= python3
+figures: build/layout/genbq_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/figures/genbq_core_layout.png
 
 build/layout/genbq_core.gds: layout/genbq_core.tcl layout/genbq_capgrid.tcl $(DRAWN:%=build/layout/%.gds) build/layout/genbq_capgrid.gds
 
