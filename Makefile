@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists layout-cells layout seq test tone figures clean
 
-all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice
+all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice build/merged/genbq_core.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -40,10 +40,17 @@ figures: build/layout/genbq_core.gds
 
 build/layout/genbq_core.gds: layout/genbq_core.tcl layout/genbq_capgrid.tcl $(DRAWN:%=build/layout/%.gds) build/layout/genbq_capgrid.gds
 
-# LOOP BENCH LOADS FROM THE EXTRACTED CORE
-build/benches/loop_loads.spice: build/layout/genbq_core.gds scripts/loop_loads.py netlist/genbq_core.spice netlists
-	signoff extract signoff/genbq.toml genbq_core
-	$(PYTHON) scripts/loop_loads.py build/extracted/genbq_core.spice --write $@
+# EXTRACTED CORE
+# Magic's extraction of the core, its fingers merged into the netlist that the benches simulate,
+# and the loop bench's replica loads.
+build/extracted/genbq_core.spice: build/layout/genbq_core.gds netlist/genbq_core.spice netlist/genbq_caps.spice netlists
+	signoff extract layout/extract.toml genbq_core
+
+build/merged/genbq_core.spice: build/extracted/genbq_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< --write $@
+
+build/benches/loop_loads.spice: build/extracted/genbq_core.spice scripts/loop_loads.py
+	$(PYTHON) scripts/loop_loads.py $< --write $@
 
 # SEQUENCER: RTL TO KIT CELLS
 seq: build/seq/genbq_seq.spice
