@@ -110,11 +110,15 @@ build/layout/genbq_capgrid.spice: netlist/genbq_caps.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
+# The configurations run side by side, each printing its report when all are done.
 test: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \
 	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; exit $$status
 
 # MAIN BENCH AT TYPICAL
