@@ -57,6 +57,8 @@ set num_threads=1
 save clk p1 p1b p2 p2b p1e p1eb p2e p2eb l1 l1b l2 l2b l1e l1eb l2e l2eb h1 h1b h2 h2b h1e h1eb h2e h2eb vvdd#branch vvdd_low#branch vvdd_high#branch
 tran 1n 300u 0 20n
 let half = supply/2
+let low = 0.1*supply
+let high = 0.9*supply
 
 * PHASE TIMING
 * Periods 2 and 3 give four transitions, alternately p2 to p1 (clk rising) and p1 to p2.
@@ -71,7 +73,9 @@ set starting_early = p1e
 set starting_comp = p1b
 set starting_early_comp = p1eb
 let gap_min = 1
+let gap_max = 0
 let lead_min = 1
+let clearance_min = 1
 let skew_max = 0
 let delay_max = 0
 let ends = vector(4)
@@ -83,6 +87,10 @@ foreach edge 67.5e-6 98.75e-6 130e-6 161.25e-6
   meas tran end_early when v($ending_early)=$&half fall=1 td=$edge > /dev/null
   meas tran end_comp when v($ending_comp)=$&half rise=1 td=$edge > /dev/null
   meas tran end_early_comp when v($ending_early_comp)=$&half rise=1 td=$edge > /dev/null
+  meas tran end_early_off when v($ending_early)=$&low fall=1 td=$edge > /dev/null
+  meas tran end_true_leaves when v($ending)=$&high fall=1 td=$edge > /dev/null
+  meas tran end_early_comp_off when v($ending_early_comp)=$&high rise=1 td=$edge > /dev/null
+  meas tran end_comp_leaves when v($ending_comp)=$&low rise=1 td=$edge > /dev/null
   meas tran start_true when v($starting)=$&half rise=1 td=$edge > /dev/null
   meas tran start_early when v($starting_early)=$&half rise=1 td=$edge > /dev/null
   meas tran start_comp when v($starting_comp)=$&half fall=1 td=$edge > /dev/null
@@ -98,11 +106,18 @@ foreach edge 67.5e-6 98.75e-6 130e-6 161.25e-6
   let starts[3] = start_early_comp
   let gap = vecmin(starts) - vecmax(ends)
   let gap_min = (gap_min + gap - abs(gap_min - gap)) / 2
+  let gap_max = (gap_max + gap + abs(gap_max - gap)) / 2
 
   let lead = end_true - end_early
   let lead_min = (lead_min + lead - abs(lead_min - lead)) / 2
   let lead = end_comp - end_early_comp
   let lead_min = (lead_min + lead - abs(lead_min - lead)) / 2
+
+  * early switch fully off before the late one starts to open
+  let clearance = end_true_leaves - end_early_off
+  let clearance_min = (clearance_min + clearance - abs(clearance_min - clearance)) / 2
+  let clearance = end_comp_leaves - end_early_comp_off
+  let clearance_min = (clearance_min + clearance - abs(clearance_min - clearance)) / 2
 
   let skews[0] = abs(end_true - end_comp)
   let skews[1] = abs(end_early - end_early_comp)
@@ -113,7 +128,7 @@ foreach edge 67.5e-6 98.75e-6 130e-6 161.25e-6
   let delay = vecmin(starts) - clk_cross
   let delay_max = (delay_max + delay + abs(delay_max - delay)) / 2
 
-  unlet clk_cross end_true end_early end_comp end_early_comp start_true start_early start_comp start_early_comp
+  unlet clk_cross end_true end_early end_comp end_early_comp end_early_off end_true_leaves end_early_comp_off end_comp_leaves start_true start_early start_comp start_early_comp
 
   set swap = $ending
   set ending = $starting
@@ -149,14 +164,18 @@ foreach node l1b l2b l1eb l2eb h1b h2b h1eb h2eb
 end
 
 let nonoverlap_min_ns = gap_min * 1e9
+let nonoverlap_max_ns = gap_max * 1e9
 let early_lead_min_ns = lead_min * 1e9
+let early_clearance_min_ns = clearance_min * 1e9
 let complement_skew_max_ns = skew_max * 1e9
 let phase_delay_max_ns = delay_max * 1e9
 let iavg_ua = -i_running * 1e6
 let off_na_clk_low = -i_off_low * 1e9
 let off_na_clk_high = -i_off_high * 1e9
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
+echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "early_lead_min_ns = $&early_lead_min_ns"
+echo "early_clearance_min_ns = $&early_clearance_min_ns"
 echo "complement_skew_max_ns = $&complement_skew_max_ns"
 echo "phase_delay_max_ns = $&phase_delay_max_ns"
 echo "iavg_ua = $&iavg_ua"
