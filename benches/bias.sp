@@ -42,12 +42,20 @@ cwok_nomid ok_nomid 0 5f
 xota_n1 vdd_nomid 0 vmid_zero out_n1 out_n1 nomid1 en genbq_ota
 xota_n2 vdd_nomid 0 vmid_zero out_n2 out_n2 nomid2 en genbq_ota
 
+* VMID RAMPED UP AND BACK DOWN: THE DETECTOR'S TWO THRESHOLDS
+vsweep vmid_sweep_drive 0 pwl(0 0 20u 0 100u 0.9 110u 0.9 190u 0)
+rsweep vmid_sweep_drive vmid_sweep 1k
+xsweep vdd 0 en vmid_sweep sweep1 sweep2 ok_sweep genbq_bias
+cwok_sweep ok_sweep 0 5f
+xota_s1 vdd 0 vmid_sweep out_s1 out_s1 sweep1 en genbq_ota
+xota_s2 vdd 0 vmid_sweep out_s2 out_s2 sweep2 en genbq_ota
+
 * Steps held to 20 ns so that the last entry into the band is resolved.
 .tran 10n 200u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsupply) i(vi1) i(vi2) i(vr1) i(vr2) i(vl1) i(vl2) v(en) v(ok) v(ok_nomid)
+save i(vsupply) i(vi1) i(vi2) i(vr1) i(vr2) i(vl1) i(vl2) v(en) v(ok) v(ok_nomid) v(vmid_sweep) v(ok_sweep)
 run
 rusage time
 let i1 = i(vi1)
@@ -56,6 +64,6 @@ let ramp1 = i(vr1)
 let ramp2 = i(vr2)
 let late1 = i(vl1)
 let late2 = i(vl2)
-wrdata bias.data en ok ok_nomid i1 i2 ramp1 ramp2 late1 late2
+wrdata bias.data en ok ok_nomid i1 i2 ramp1 ramp2 late1 late2 vmid_sweep ok_sweep
 .endc
 .end

@@ -103,7 +103,8 @@ def bias(folder, band, final_window):
     A current that ends below a tenth of its nominal value never started; it is given the whole
     record after the edge, which fails any sensible limit.
     """
-    record = measure.read_table(folder / "bias.data", ["en", "ok", "ok_nomid", "i1", "i2", "ramp1", "ramp2", "late1", "late2"])
+    record = measure.read_table(folder / "bias.data", ["en", "ok", "ok_nomid", "i1", "i2", "ramp1", "ramp2", "late1", "late2",
+                                                       "vmid_sweep", "ok_sweep"])
     level = record["en"][-1] / 2
     edge = last_rise(record, "en", level)
     after = record["time"] >= edge
@@ -124,11 +125,28 @@ def bias(folder, band, final_window):
     if len(ok_rises):
         figures["ok_delay_us"] = (ok_rises[-1] - edge) * 1e6
     figures["ok_without_vmid_v"] = float(np.max(record["ok_nomid"][after]))
+    figures.update(vmid_thresholds(record, 2 * level))
     # the ramped copies only have to start: both outputs above half the nominal current at the end
     end = record["time"] >= record["time"][-1] - final_window
     for name, pair in (("ramp_started", ("ramp1", "ramp2")), ("en_first_started", ("late1", "late2"))):
         figures[name] = float(all(np.min(record[one][end]) > 0.5 * NOMINAL_BIAS_A for one in pair))
     return figures
+
+
+def vmid_thresholds(record, vdd):
+    """vmid at which ok rises and falls again as vmid ramps up and back down, as fractions of vdd.
+
+    A bias that never started never raises ok, and gives no figures here; its start-up fails.
+    """
+    time = record["time"]
+    rises = measure.crossings(time, record["ok_sweep"], vdd / 2, rising=True)
+    falls = measure.crossings(time, record["ok_sweep"], vdd / 2, rising=False)
+    if len(rises) == 0 and len(falls) == 0 and record["ok_sweep"][-1] < vdd / 2:
+        return {}
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise measure.MeasureError(f"ok rose {len(rises)} and fell {len(falls)} times as vmid went up and down, not once each")
+    on, off = measure.sample(time, record["vmid_sweep"], [rises[0], falls[0]])
+    return {"ok_on_ratio": on / vdd, "ok_off_ratio": off / vdd, "ok_hysteresis_mv": (on - off) * 1e3}
 
 
 LOOPS = {"pm1_deg": ("11", "12"), "pm2_deg": ("22", "21")}

@@ -115,7 +115,17 @@ def test_release_ignores_falls_while_the_supply_ramps():
 
 # BIAS START-UP
 
-def write_bias(folder, first_tau, second_tau, dead=False):
+def vmid_sweep(time, on, off, chatter=False, dead=False):
+    """vmid up from 20 to 100 us and down from 110 to 190 us; ok high above on on the way up, until off on the way down."""
+    vmid = np.interp(time, [0, 20e-6, 100e-6, 110e-6, 190e-6, 200e-6], [0, 0, 0.9, 0.9, 0, 0])
+    rising = np.arange(len(time)) <= np.argmax(vmid)
+    ok = np.where(rising, vmid > on, vmid > off) * (0 if dead else 1.8)
+    if chatter:
+        ok[(time > 90e-6) & (time < 91e-6)] = 0.0
+    return {"vmid_sweep": vmid, "ok_sweep": ok}
+
+
+def write_bias(folder, first_tau, second_tau, dead=False, chatter=False):
     time = np.linspace(0, 200e-6, 20001)
     edge = 10e-6
     en = np.where(time >= edge, 1.8, 0.0)
@@ -123,7 +133,8 @@ def write_bias(folder, first_tau, second_tau, dead=False):
         return np.where(time >= edge, 1e-6 * (1 - np.exp(-(time - edge) / tau)), 0.0) * (0 if dead else 1)
     columns = {"en": en, "ok": np.where(time >= edge + 0.1e-6, 1.8, 0.0) * (0 if dead else 1), "ok_nomid": 0 * time,
                "i1": current(first_tau), "i2": current(second_tau),
-               "ramp1": 0 * time + 1e-6, "ramp2": 0 * time + 1e-6, "late1": 0 * time + 1e-6, "late2": 0 * time + 0.2e-6}
+               "ramp1": 0 * time + 1e-6, "ramp2": 0 * time + 1e-6, "late1": 0 * time + 1e-6, "late2": 0 * time + 0.2e-6,
+               **vmid_sweep(time, 0.72, 0.6, chatter, dead)}
     header = " time " + " ".join(columns)
     rows = [" ".join(f"{value:.9e}" for value in [time[k]] + [c[k] for c in columns.values()]) for k in range(len(time))]
     (folder / "bias.data").write_text(header + "\n" + "\n".join(rows) + "\n")
@@ -143,3 +154,18 @@ def test_bias_that_never_starts_gets_the_whole_record(tmp_path):
     figures = post.bias(tmp_path, 0.05, 10e-6)
     assert figures["startup_us"] == pytest.approx(190, abs=0.1)
     assert "ok_delay_us" not in figures
+    assert "ok_on_ratio" not in figures
+
+
+def test_bias_vmid_thresholds_and_hysteresis(tmp_path):
+    write_bias(tmp_path, 2e-6, 2e-6)
+    figures = post.bias(tmp_path, 0.05, 10e-6)
+    assert figures["ok_on_ratio"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["ok_off_ratio"] == pytest.approx(0.6 / 1.8, abs=2e-3)
+    assert figures["ok_hysteresis_mv"] == pytest.approx(120, abs=3)
+
+
+def test_bias_ok_that_chatters_as_vmid_ramps_fails(tmp_path):
+    write_bias(tmp_path, 2e-6, 2e-6, chatter=True)
+    with pytest.raises(measure.MeasureError):
+        post.bias(tmp_path, 0.05, 10e-6)

@@ -68,15 +68,6 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=pgate}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=ibias2}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MVP L=10 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {narrow and long, about 0.1 uA} 1840 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=pgate}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l27 lab=vmid_low}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l28 lab=vdd}
 T {BETA MULTIPLIER} -40 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN1 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -251,112 +242,277 @@ C {devices/lab_pin.sym} 620 1570 0 1 {name=l100 lab=kick}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l101 lab=en}
 C {devices/lab_pin.sym} 620 1630 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 620 1600 0 1 {name=l103 lab=vss}
-T {OK DETECTOR} -40 1880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MVN L=1 W=0.42 nf=1 mult=1
+T {VMID DETECTOR: DIVIDER} -40 1880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MDS L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cuts the divider when disabled} 40 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l202 lab=en_b}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l203 lab=div10}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 300 2000 0 0 {name=RD1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {ten equal units of about 0.3 MOhm,
+0.6 uA at 1.8 V} 340 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 1970 0 1 {name=l205 lab=div1}
+C {devices/lab_pin.sym} 300 2030 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2000 0 0 {name=RD2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 640 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 1970 0 1 {name=l208 lab=div2}
+C {devices/lab_pin.sym} 600 2030 0 1 {name=l209 lab=div1}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l210 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=RD3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 940 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 1970 0 1 {name=l211 lab=div3}
+C {devices/lab_pin.sym} 900 2030 0 1 {name=l212 lab=div2}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l213 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RD4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {tap at 4/10 of vdd} 1240 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1970 0 1 {name=l214 lab=tap}
+C {devices/lab_pin.sym} 1200 2030 0 1 {name=l215 lab=div3}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 2000 0 0 {name=RD5 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 1540 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 1970 0 1 {name=l217 lab=div5}
+C {devices/lab_pin.sym} 1500 2030 0 1 {name=l218 lab=tap}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=l219 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 2000 0 0 {name=RD6 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 1840 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 1970 0 1 {name=l220 lab=div6}
+C {devices/lab_pin.sym} 1800 2030 0 1 {name=l221 lab=div5}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 2000 0 0 {name=RD7 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 2140 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 1970 0 1 {name=l223 lab=div7}
+C {devices/lab_pin.sym} 2100 2030 0 1 {name=l224 lab=div6}
+C {devices/lab_pin.sym} 2080 2000 0 0 {name=l225 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 2000 0 0 {name=RD8 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 2440 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 1970 0 1 {name=l226 lab=div8}
+C {devices/lab_pin.sym} 2400 2030 0 1 {name=l227 lab=div7}
+C {devices/lab_pin.sym} 2380 2000 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2700 2000 0 0 {name=RD9 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 2740 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 1970 0 1 {name=l229 lab=div9}
+C {devices/lab_pin.sym} 2700 2030 0 1 {name=l230 lab=div8}
+C {devices/lab_pin.sym} 2680 2000 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=RD10 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {unit} 3040 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3000 1970 0 1 {name=l232 lab=div10}
+C {devices/lab_pin.sym} 3000 2030 0 1 {name=l233 lab=div9}
+C {devices/lab_pin.sym} 2980 2000 0 0 {name=l234 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 2000 0 0 {name=MHY L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {beats the 0.1 uA copy once vmid
-passes 0.5 to 0.7 V} 40 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l104 lab=vmid_low}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l105 lab=vmid}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MVR L=0.5 W=0.42 nf=1 mult=1
+T {shorts the bottom unit once vmid is seen,
+so the tap falls to 3/9 of vdd (hysteresis)} 3340 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3320 1970 0 1 {name=l235 lab=div1}
+C {devices/lab_pin.sym} 3280 2000 0 0 {name=l236 lab=vmid_ok}
+C {devices/lab_pin.sym} 3320 2030 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 3320 2000 0 1 {name=l238 lab=vss}
+T {VMID DETECTOR: COMPARATOR} -40 2180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MCT L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {keeps vmid_low defined when disabled} 340 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 1970 0 1 {name=l108 lab=vmid_low}
-C {devices/lab_pin.sym} 280 2000 0 0 {name=l109 lab=en_b}
-C {devices/lab_pin.sym} 320 2030 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 320 2000 0 1 {name=l111 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2000 0 0 {name=MKPA L=0.5 W=0.84 nf=1 mult=1
+T {quarter copy of MN1, 0.125 uA} 40 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l239 lab=ctail}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l240 lab=ngate}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l242 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2300 0 0 {name=MCM L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair for headroom: 0.54 V in
+at 1.62 V and -40 C} 340 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 2270 0 1 {name=l243 lab=vmid_low}
+C {devices/lab_pin.sym} 280 2300 0 0 {name=l244 lab=vmid}
+C {devices/lab_pin.sym} 320 2330 0 1 {name=l245 lab=ctail}
+C {devices/lab_pin.sym} 320 2300 0 1 {name=l246 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2300 0 0 {name=MCR L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {matched to MCM} 640 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2270 0 1 {name=l247 lab=cdiode}
+C {devices/lab_pin.sym} 580 2300 0 0 {name=l248 lab=tap}
+C {devices/lab_pin.sym} 620 2330 0 1 {name=l249 lab=ctail}
+C {devices/lab_pin.sym} 620 2300 0 1 {name=l250 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2300 0 0 {name=MCD L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror load} 940 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 2270 0 1 {name=l251 lab=vdd}
+C {devices/lab_pin.sym} 880 2300 0 0 {name=l252 lab=cdiode}
+C {devices/lab_pin.sym} 920 2330 0 1 {name=l253 lab=cdiode}
+C {devices/lab_pin.sym} 920 2300 0 1 {name=l254 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2300 0 0 {name=MCO L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {unit} 1240 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2270 0 1 {name=l255 lab=vdd}
+C {devices/lab_pin.sym} 1180 2300 0 0 {name=l256 lab=cdiode}
+C {devices/lab_pin.sym} 1220 2330 0 1 {name=l257 lab=vmid_low}
+C {devices/lab_pin.sym} 1220 2300 0 1 {name=l258 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2300 0 0 {name=MVR L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vmid_low high (vmid absent) while disabled,
+so ok cannot rise at the enable edge} 1540 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 2270 0 1 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 1480 2300 0 0 {name=l260 lab=en}
+C {devices/lab_pin.sym} 1520 2330 0 1 {name=l261 lab=vmid_low}
+C {devices/lab_pin.sym} 1520 2300 0 1 {name=l262 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2300 0 0 {name=MOIP L=0.5 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vmid_ok drives the hysteresis switch} 1840 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 2270 0 1 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 1780 2300 0 0 {name=l264 lab=vmid_low}
+C {devices/lab_pin.sym} 1820 2330 0 1 {name=l265 lab=vmid_ok}
+C {devices/lab_pin.sym} 1820 2300 0 1 {name=l266 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2300 0 0 {name=MOIN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2270 0 1 {name=l267 lab=vmid_ok}
+C {devices/lab_pin.sym} 2080 2300 0 0 {name=l268 lab=vmid_low}
+C {devices/lab_pin.sym} 2120 2330 0 1 {name=l269 lab=vss}
+C {devices/lab_pin.sym} 2120 2300 0 1 {name=l270 lab=vss}
+T {OK} -40 2480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2600 0 0 {name=MKPA L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {NOR of start and vmid_low,
-L = 0.5 throughout for leakage} 640 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1970 0 1 {name=l112 lab=vdd}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l113 lab=vmid_low}
-C {devices/lab_pin.sym} 620 2030 0 1 {name=l114 lab=ok_stack}
-C {devices/lab_pin.sym} 620 2000 0 1 {name=l115 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=MKPB L=0.5 W=0.84 nf=1 mult=1
+L = 0.5 throughout for leakage} 640 2640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2570 0 1 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l113 lab=vmid_low}
+C {devices/lab_pin.sym} 620 2630 0 1 {name=l114 lab=ok_stack}
+C {devices/lab_pin.sym} 620 2600 0 1 {name=l115 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=MKPB L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twice the nfet width for the stack} 940 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1970 0 1 {name=l116 lab=ok_stack}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l117 lab=start}
-C {devices/lab_pin.sym} 920 2030 0 1 {name=l118 lab=ok}
-C {devices/lab_pin.sym} 920 2000 0 1 {name=l119 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MKNA L=0.5 W=0.42 nf=1 mult=1
+T {twice the nfet width for the stack} 940 2640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=l116 lab=ok_stack}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l117 lab=start}
+C {devices/lab_pin.sym} 920 2630 0 1 {name=l118 lab=ok}
+C {devices/lab_pin.sym} 920 2600 0 1 {name=l119 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MKNA L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum width} 1240 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 1970 0 1 {name=l120 lab=ok}
-C {devices/lab_pin.sym} 1180 2000 0 0 {name=l121 lab=start}
-C {devices/lab_pin.sym} 1220 2030 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 1220 2000 0 1 {name=l123 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=MKNB L=0.5 W=0.42 nf=1 mult=1
+T {minimum width} 1240 2640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l120 lab=ok}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l121 lab=start}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MKNB L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {minimum width} 1540 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 1970 0 1 {name=l124 lab=ok}
-C {devices/lab_pin.sym} 1480 2000 0 0 {name=l125 lab=vmid_low}
-C {devices/lab_pin.sym} 1520 2030 0 1 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 1520 2000 0 1 {name=l127 lab=vss}
-T {WIRE LOAD ESTIMATE} -40 2280 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2400 0 0 {name=CWPG value=5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 0 2370 0 1 {name=l128 lab=pgate}
-C {devices/lab_pin.sym} 0 2430 0 1 {name=l129 lab=vss}
-C {devices/capa.sym} 200 2400 0 0 {name=CWNG value=3f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 200 2370 0 1 {name=l130 lab=ngate}
-C {devices/lab_pin.sym} 200 2430 0 1 {name=l131 lab=vss}
-C {devices/capa.sym} 400 2400 0 0 {name=CWRT value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 400 2370 0 1 {name=l132 lab=rtop}
-C {devices/lab_pin.sym} 400 2430 0 1 {name=l133 lab=vss}
-C {devices/capa.sym} 600 2400 0 0 {name=CWST value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 600 2370 0 1 {name=l134 lab=start}
-C {devices/lab_pin.sym} 600 2430 0 1 {name=l135 lab=vss}
-C {devices/capa.sym} 800 2400 0 0 {name=CWKI value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 800 2370 0 1 {name=l136 lab=kick}
-C {devices/lab_pin.sym} 800 2430 0 1 {name=l137 lab=vss}
-C {devices/capa.sym} 1000 2400 0 0 {name=CWP1 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1000 2370 0 1 {name=l138 lab=pull1}
-C {devices/lab_pin.sym} 1000 2430 0 1 {name=l139 lab=vss}
-C {devices/capa.sym} 1200 2400 0 0 {name=CWP2 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 2370 0 1 {name=l140 lab=pull2}
-C {devices/lab_pin.sym} 1200 2430 0 1 {name=l141 lab=vss}
-C {devices/capa.sym} 1400 2400 0 0 {name=CWP3 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1400 2370 0 1 {name=l142 lab=pull3}
-C {devices/lab_pin.sym} 1400 2430 0 1 {name=l143 lab=vss}
-C {devices/capa.sym} 1600 2400 0 0 {name=CWP4 value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1600 2370 0 1 {name=l144 lab=pull4}
-C {devices/lab_pin.sym} 1600 2430 0 1 {name=l145 lab=vss}
-C {devices/capa.sym} 1800 2400 0 0 {name=CWEB value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 1800 2370 0 1 {name=l146 lab=en_b}
-C {devices/lab_pin.sym} 1800 2430 0 1 {name=l147 lab=vss}
-C {devices/capa.sym} 2000 2400 0 0 {name=CWEN value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2000 2370 0 1 {name=l148 lab=en}
-C {devices/lab_pin.sym} 2000 2430 0 1 {name=l149 lab=vss}
-C {devices/capa.sym} 2200 2400 0 0 {name=CWVL value=1f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2200 2370 0 1 {name=l150 lab=vmid_low}
-C {devices/lab_pin.sym} 2200 2430 0 1 {name=l151 lab=vss}
-C {devices/capa.sym} 2400 2400 0 0 {name=CWVM value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2400 2370 0 1 {name=l152 lab=vmid}
-C {devices/lab_pin.sym} 2400 2430 0 1 {name=l153 lab=vss}
-C {devices/capa.sym} 2600 2400 0 0 {name=CWOS value=0.5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2600 2370 0 1 {name=l154 lab=ok_stack}
-C {devices/lab_pin.sym} 2600 2430 0 1 {name=l155 lab=vss}
-C {devices/capa.sym} 2800 2400 0 0 {name=CWOK value=2f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 2800 2370 0 1 {name=l156 lab=ok}
-C {devices/lab_pin.sym} 2800 2430 0 1 {name=l157 lab=vss}
-C {devices/capa.sym} 3000 2400 0 0 {name=CWI1 value=5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 3000 2370 0 1 {name=l158 lab=ibias1}
-C {devices/lab_pin.sym} 3000 2430 0 1 {name=l159 lab=vss}
-C {devices/capa.sym} 3200 2400 0 0 {name=CWI2 value=5f m=1 device="wire estimate"}
-C {devices/lab_pin.sym} 3200 2370 0 1 {name=l160 lab=ibias2}
-C {devices/lab_pin.sym} 3200 2430 0 1 {name=l161 lab=vss}
+T {minimum width} 1540 2640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 2570 0 1 {name=l124 lab=ok}
+C {devices/lab_pin.sym} 1480 2600 0 0 {name=l125 lab=vmid_low}
+C {devices/lab_pin.sym} 1520 2630 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1520 2600 0 1 {name=l127 lab=vss}
+T {WIRE LOAD ESTIMATE} -40 2880 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 3000 0 0 {name=CWPG value=5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 0 2970 0 1 {name=l128 lab=pgate}
+C {devices/lab_pin.sym} 0 3030 0 1 {name=l129 lab=vss}
+C {devices/capa.sym} 200 3000 0 0 {name=CWNG value=3f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 200 2970 0 1 {name=l130 lab=ngate}
+C {devices/lab_pin.sym} 200 3030 0 1 {name=l131 lab=vss}
+C {devices/capa.sym} 400 3000 0 0 {name=CWRT value=2f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 400 2970 0 1 {name=l132 lab=rtop}
+C {devices/lab_pin.sym} 400 3030 0 1 {name=l133 lab=vss}
+C {devices/capa.sym} 600 3000 0 0 {name=CWST value=2f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 600 2970 0 1 {name=l134 lab=start}
+C {devices/lab_pin.sym} 600 3030 0 1 {name=l135 lab=vss}
+C {devices/capa.sym} 800 3000 0 0 {name=CWKI value=0.5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 800 2970 0 1 {name=l136 lab=kick}
+C {devices/lab_pin.sym} 800 3030 0 1 {name=l137 lab=vss}
+C {devices/capa.sym} 1000 3000 0 0 {name=CWP1 value=0.5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 1000 2970 0 1 {name=l138 lab=pull1}
+C {devices/lab_pin.sym} 1000 3030 0 1 {name=l139 lab=vss}
+C {devices/capa.sym} 1200 3000 0 0 {name=CWP2 value=0.5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 2970 0 1 {name=l140 lab=pull2}
+C {devices/lab_pin.sym} 1200 3030 0 1 {name=l141 lab=vss}
+C {devices/capa.sym} 1400 3000 0 0 {name=CWP3 value=0.5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 1400 2970 0 1 {name=l142 lab=pull3}
+C {devices/lab_pin.sym} 1400 3030 0 1 {name=l143 lab=vss}
+C {devices/capa.sym} 1600 3000 0 0 {name=CWP4 value=0.5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 1600 2970 0 1 {name=l144 lab=pull4}
+C {devices/lab_pin.sym} 1600 3030 0 1 {name=l145 lab=vss}
+C {devices/capa.sym} 1800 3000 0 0 {name=CWEB value=2f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 1800 2970 0 1 {name=l146 lab=en_b}
+C {devices/lab_pin.sym} 1800 3030 0 1 {name=l147 lab=vss}
+C {devices/capa.sym} 2000 3000 0 0 {name=CWEN value=2f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 2000 2970 0 1 {name=l148 lab=en}
+C {devices/lab_pin.sym} 2000 3030 0 1 {name=l149 lab=vss}
+C {devices/capa.sym} 2200 3000 0 0 {name=CWVL value=1f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 2200 2970 0 1 {name=l150 lab=vmid_low}
+C {devices/lab_pin.sym} 2200 3030 0 1 {name=l151 lab=vss}
+C {devices/capa.sym} 2400 3000 0 0 {name=CWVM value=2f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 2400 2970 0 1 {name=l152 lab=vmid}
+C {devices/lab_pin.sym} 2400 3030 0 1 {name=l153 lab=vss}
+C {devices/capa.sym} 2600 3000 0 0 {name=CWOS value=0.5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 2600 2970 0 1 {name=l154 lab=ok_stack}
+C {devices/lab_pin.sym} 2600 3030 0 1 {name=l155 lab=vss}
+C {devices/capa.sym} 2800 3000 0 0 {name=CWOK value=2f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 2800 2970 0 1 {name=l156 lab=ok}
+C {devices/lab_pin.sym} 2800 3030 0 1 {name=l157 lab=vss}
+C {devices/capa.sym} 3000 3000 0 0 {name=CWI1 value=5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 3000 2970 0 1 {name=l158 lab=ibias1}
+C {devices/lab_pin.sym} 3000 3030 0 1 {name=l159 lab=vss}
+C {devices/capa.sym} 3200 3000 0 0 {name=CWI2 value=5f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 3200 2970 0 1 {name=l160 lab=ibias2}
+C {devices/lab_pin.sym} 3200 3030 0 1 {name=l161 lab=vss}
+C {devices/capa.sym} 3400 3000 0 0 {name=CWDV1 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 3400 2970 0 1 {name=l271 lab=div1}
+C {devices/lab_pin.sym} 3400 3030 0 1 {name=l272 lab=vss}
+C {devices/capa.sym} 3600 3000 0 0 {name=CWDV2 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 3600 2970 0 1 {name=l273 lab=div2}
+C {devices/lab_pin.sym} 3600 3030 0 1 {name=l274 lab=vss}
+C {devices/capa.sym} 3800 3000 0 0 {name=CWDV3 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 3800 2970 0 1 {name=l275 lab=div3}
+C {devices/lab_pin.sym} 3800 3030 0 1 {name=l276 lab=vss}
+C {devices/capa.sym} 4000 3000 0 0 {name=CWDV4 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 4000 2970 0 1 {name=l277 lab=tap}
+C {devices/lab_pin.sym} 4000 3030 0 1 {name=l278 lab=vss}
+C {devices/capa.sym} 4200 3000 0 0 {name=CWDV5 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 4200 2970 0 1 {name=l279 lab=div5}
+C {devices/lab_pin.sym} 4200 3030 0 1 {name=l280 lab=vss}
+C {devices/capa.sym} 4400 3000 0 0 {name=CWDV6 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 4400 2970 0 1 {name=l281 lab=div6}
+C {devices/lab_pin.sym} 4400 3030 0 1 {name=l282 lab=vss}
+C {devices/capa.sym} 4600 3000 0 0 {name=CWDV7 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 4600 2970 0 1 {name=l283 lab=div7}
+C {devices/lab_pin.sym} 4600 3030 0 1 {name=l284 lab=vss}
+C {devices/capa.sym} 4800 3000 0 0 {name=CWDV8 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 4800 2970 0 1 {name=l285 lab=div8}
+C {devices/lab_pin.sym} 4800 3030 0 1 {name=l286 lab=vss}
+C {devices/capa.sym} 5000 3000 0 0 {name=CWDV9 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 5000 2970 0 1 {name=l287 lab=div9}
+C {devices/lab_pin.sym} 5000 3030 0 1 {name=l288 lab=vss}
+C {devices/capa.sym} 5200 3000 0 0 {name=CWDV10 value=10f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 5200 2970 0 1 {name=l289 lab=div10}
+C {devices/lab_pin.sym} 5200 3030 0 1 {name=l290 lab=vss}
+C {devices/capa.sym} 5400 3000 0 0 {name=CWCT value=1f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 5400 2970 0 1 {name=l291 lab=ctail}
+C {devices/lab_pin.sym} 5400 3030 0 1 {name=l292 lab=vss}
+C {devices/capa.sym} 5600 3000 0 0 {name=CWCD value=1f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 5600 2970 0 1 {name=l293 lab=cdiode}
+C {devices/lab_pin.sym} 5600 3030 0 1 {name=l294 lab=vss}
+C {devices/capa.sym} 5800 3000 0 0 {name=CWVO value=1f m=1 device="wire estimate"}
+C {devices/lab_pin.sym} 5800 2970 0 1 {name=l295 lab=vmid_ok}
+C {devices/lab_pin.sym} 5800 3030 0 1 {name=l296 lab=vss}
