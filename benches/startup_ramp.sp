@@ -1,12 +1,14 @@
-genbq startup_ramp: en tied high while vdd ramps from zero; vmid present from the start or applied late
+genbq startup_ramp: en tied high while vdd ramps from zero; vmid follows once vdd is at its value
 .include ../netlist/genbq.spice
 .include trim_codes.spice
-.param ramp_us=1 vmid_us=0
-.param tstop={4m + max(ramp_us, vmid_us)*1u}
+.param ramp_us=1 vmid_us=0 vmid_ramp_us=10
+.param vmid_start={vmid_us*1u + ramp_us*1u}
+.param tstop={vmid_ramp_us*1u + vmid_start + 3m}
 
 * SUPPLY RAMP, MID-RAIL AND CLOCK
+* vmid and vin rise only after vdd, the order that the datasheet requires.
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-vmidref midref 0 pwl(0 0 {vmid_us*1u} 0 {vmid_us*1u + 10u} 0.9)
+vmidref midref 0 pwl(0 0 {vmid_start} 0 {vmid_start + vmid_ramp_us*1u} 0.9)
 rmid midref vmid 1k
 .include ../build/benches/clock.spice
 rclk clksource clk 100
@@ -23,13 +25,14 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd vmid vout xdut.p1 xdut.rst
+save vdd vmid vout clk xdut.p1 xdut.rst xdut.ok
 run
 rusage time
 let supply = v(vdd)
 let mid = v(vmid)
 let p1 = v(xdut.p1)
 let rst = v(xdut.rst)
-wrdata startup_ramp.data supply mid vout p1 rst
+let ok = v(xdut.ok)
+wrdata startup_ramp.data supply mid vout p1 rst clk ok
 .endc
 .end

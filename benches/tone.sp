@@ -1,7 +1,7 @@
 genbq tone: 20 mV peak at 3.4 kHz for 11 cycles, then ring-down, sampled at the end of p1
 .include ../netlist/genbq.spice
 .include trim_codes.spice
-.param tone_stop=3.23529411765m
+.param tone_stop=4.11764705882m
 
 * SUPPLY, MID-RAIL AND CLOCK
 vsupply vdd 0 {vdd}

@@ -1,11 +1,11 @@
-"""Measurements on sampled records of the biquad: end-of-p1 sampling, H(z) fit, DFT and settle time."""
+"""Measurements on sampled records of the biquad: end-of-p1 sampling, H(z) fit, harmonics, DFT and settle time."""
 
 import math
 from pathlib import Path
 
 import numpy as np
 
-from .filter import bandpass_figures, response
+from .filter import bandpass_figures
 
 
 class MeasureError(ValueError):
@@ -88,43 +88,57 @@ def tone_figures(x, y, clock_hz):
 
 # SPECTRA
 
-def tone_amplitude(samples, frequency_hz, clock_hz):
-    """Complex amplitude of a sinusoid at frequency_hz in a record, by least squares with a constant."""
-    samples = np.asarray(samples, dtype=float)
-    n = np.arange(len(samples))
-    phase = 2 * np.pi * frequency_hz / clock_hz * n
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(len(n))])
-    (cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return complex(cosine, -sine)
-
-
 def aliased(frequency_hz, clock_hz):
     """Where a sampled tone appears between 0 and half the clock."""
     folded = math.fmod(frequency_hz, clock_hz)
     return clock_hz - folded if folded > clock_hz / 2 else folded
 
 
-def thd_dbc(x, y, tone_hz, clock_hz, harmonics=5):
-    """THD of the output in dBc while a tone drives the biquad, transients included.
+def dominant_pole(denominator):
+    """The pole of a fitted denominator with the positive angle, as (radius, angle in radians a sample)."""
+    poles = np.roots(np.asarray(denominator, dtype=float))
+    upper = poles[poles.imag > 0]
+    if len(upper) != 1:
+        raise MeasureError("the fitted denominator has no complex pole pair")
+    return float(abs(upper[0])), float(np.angle(upper[0]))
 
-    The linear part, transients too, is removed by the H(z) fit. Its equation error is the
-    output's distortion d filtered by the fit's denominator A(z), so each harmonic found in
-    the error is divided by |A| at its (aliased) frequency. The fundamental is the steady
-    state, |H| at the tone times the input's amplitude.
+
+def harmonic_amplitudes(times, samples, tone_hz, clock_hz, pole, harmonics=5):
+    """Amplitudes of the tone and its harmonics in a sampled record, by least squares.
+
+    The basis holds a constant, each order from 1 to harmonics at its own frequency (the sampling
+    folds it, and the times need not be whole cycles), and a sinusoid that decays with the given
+    pole, for what is left of the start-up transient. Returns the amplitudes of orders 1 and up.
     """
-    numerator, denominator, _, residual = fit_biquad(x, y)
-    fundamental = abs(response(numerator, denominator, tone_hz, clock_hz)) * abs(tone_amplitude(x, tone_hz, clock_hz))
-    if fundamental <= 0:
+    times, samples = np.asarray(times, dtype=float), np.asarray(samples, dtype=float)
+    if len(times) != len(samples) or len(samples) < 2 * harmonics + 6:
+        raise MeasureError(f"the harmonic fit needs at least {2 * harmonics + 6} samples")
+    resolution = clock_hz / len(samples)
+    folded = [aliased(order * tone_hz, clock_hz) for order in range(1, harmonics + 1)]
+    for order, frequency in enumerate(folded, start=1):
+        others = [other for index, other in enumerate(folded, start=1) if index != order]
+        if min([frequency, clock_hz / 2 - frequency] + [abs(frequency - other) for other in others]) < resolution:
+            raise MeasureError(f"harmonic {order} folds onto another order or a band edge at this record length")
+    radius, angle = pole
+    steps = (times - times[0]) * clock_hz
+    columns = [np.ones(len(times))]
+    for order in range(1, harmonics + 1):
+        phase = 2 * np.pi * order * tone_hz * times
+        columns += [np.cos(phase), np.sin(phase)]
+    columns += [radius ** steps * np.cos(angle * steps), radius ** steps * np.sin(angle * steps)]
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasureError("the harmonic fit is rank-deficient")
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return np.hypot(coefficients[1:2 * harmonics:2], coefficients[2:2 * harmonics + 1:2])
+
+
+def thd_dbc(times, samples, tone_hz, clock_hz, pole, harmonics=5):
+    """THD in dBc of a record of the steady tone: harmonics 2 and up against the fundamental."""
+    amplitudes = harmonic_amplitudes(times, samples, tone_hz, clock_hz, pole, harmonics)
+    if amplitudes[0] <= 0:
         raise MeasureError("the record holds no fundamental")
-    power = 0.0
-    for order in range(2, harmonics + 1):
-        frequency = aliased(order * tone_hz, clock_hz)
-        if min(abs(frequency - tone_hz), frequency, clock_hz / 2 - frequency) < clock_hz / len(y):
-            raise MeasureError(f"harmonic {order} aliases onto the tone or a band edge")
-        error = tone_amplitude(residual, frequency, clock_hz)
-        a = abs(response(np.array([1.0]), denominator, frequency, clock_hz))
-        power += (abs(error) * a) ** 2
-    return 10 * np.log10(max(power, 1e-30) / fundamental ** 2)
+    return 10 * np.log10(max(float(np.sum(amplitudes[1:] ** 2)), 1e-30) / amplitudes[0] ** 2)
 
 
 def dft_bin(samples, bin_index):

@@ -4,6 +4,7 @@ Run from the project's root as `python3 -m genbq.post BENCH [options]`; prints "
 """
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ from .filter import CLOCK_HZ
 
 TONE_HZ = 3400.0
 REJECTED_HZ = 1600.0
+TAU = 0.47e-3  # decay time constant of the poles
 
 
 def end_of_p1(record, vdd, start):
@@ -48,15 +50,27 @@ def last_rise(record, name, level):
     return rises[-1]
 
 
+def steady_window(released, tone_stop):
+    """Whole tone cycles that end where the tone stops and start more than 5 tau after the release."""
+    cycles = math.floor((tone_stop - released - 5 * TAU) * TONE_HZ)
+    if cycles < 3:
+        raise measure.MeasureError(f"only {max(cycles, 0)} whole tone cycles lie between 5 tau after the release and the tone's end")
+    return tone_stop - cycles / TONE_HZ, tone_stop
+
+
 def tone(folder, vdd, tone_stop):
+    """f0, Q and gain from the H(z) fit over the whole record; THD from the steady cycles alone."""
     record = measure.read_table(folder / "tone.data", ["src", "vout", "p1", "rst"])
-    instants = end_of_p1(record, vdd, release(record, vdd))
+    released = release(record, vdd)
+    instants = end_of_p1(record, vdd, released)
     x = measure.sample(record["time"], record["src"], instants)
     y = measure.sample(record["time"], record["vout"], instants)
+    _, denominator, _, _ = measure.fit_biquad(x, y)
     f0, q, gain = measure.tone_figures(x, y, CLOCK_HZ)
-    on = instants < tone_stop
-    thd = measure.thd_dbc(x[on], y[on], TONE_HZ, CLOCK_HZ)
-    return {"f0_hz": f0, "q": q, "peak_gain_db": gain, "thd_dbc": thd, "samples": len(y)}
+    start, stop = steady_window(released, tone_stop)
+    steady = (instants >= start) & (instants < stop)
+    thd = measure.thd_dbc(instants[steady], y[steady], TONE_HZ, CLOCK_HZ, measure.dominant_pole(denominator))
+    return {"f0_hz": f0, "q": q, "peak_gain_db": gain, "thd_dbc": thd, "samples": len(y), "thd_samples": int(steady.sum())}
 
 
 def select(folder, vdd, window):
@@ -73,25 +87,77 @@ def select(folder, vdd, window):
     return {"rejection_db": measure.rejection_db(x, y, wanted, unwanted)}
 
 
-def startup(folder, vdd, band, final_window):
-    record = measure.read_table(folder / "startup.data", ["en", "vout", "p1", "rst"])
-    enabled = last_rise(record, "en", vdd / 2)
-    release(record, vdd)
-    instants = end_of_p1(record, vdd, enabled)
+RELEASE_EDGES = 3
+
+
+class SequenceError(measure.MeasureError):
+    """A reset sequence that the sequencer must never produce. Carries the figures measured so far."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def reset_sequence(record, vdd, after=0.0):
+    """First release of the integrator reset, the rising clock edges that led to it, and any flips after it.
+
+    The sequencer must release rst on the third rising clock edge after ok last rose, and never
+    assert or release it again. Falls before `after` (the supply still ramping) are not counted.
+    Returns (release, figures); a sequence of any other shape raises SequenceError with the figures.
+    """
+    time = record["time"]
+    falls = measure.crossings(time, record["rst"], vdd / 2, rising=False)
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        raise measure.MeasureError("the integrator reset is never released")
+    released = float(falls[0])
+    rises = measure.crossings(time, record["rst"], vdd / 2, rising=True)
+    flips = len(falls) - 1 + int(np.sum(rises > released))
+    ok_rises = measure.crossings(time, record["ok"], vdd / 2, rising=True)
+    ok_rises = ok_rises[ok_rises < released]
+    if len(ok_rises) == 0:
+        raise SequenceError("the reset was released before ok rose", {"flips": flips})
+    clock_edges = measure.crossings(time, record["clk"], vdd / 2, rising=True)
+    edges = int(np.sum((clock_edges > ok_rises[-1]) & (clock_edges <= released)))
+    figures = {"flips": flips, "release_edges": edges}
+    if flips:
+        raise SequenceError(f"the integrator reset changed {flips} more times after its release", figures)
+    if edges != RELEASE_EDGES:
+        raise SequenceError(f"the reset was released on clock edge {edges} after ok, not {RELEASE_EDGES}", figures)
+    return released, figures
+
+
+def settle_from(record, vdd, band, final_window, reference, released):
+    """Start-up figures counted from a reference instant.
+
+    The settle search starts at the release, since the reset holds the output until then. The
+    figure runs to the later of the release and the output's last entry into the band, and is
+    zero when both come before the reference (vmid ramps that the circuit follows while they rise).
+    """
+    instants = end_of_p1(record, vdd, released)
     y = measure.sample(record["time"], record["vout"], instants)
     settled, final = measure.settle_time(instants, y, band, record["time"][-1] - final_window)
-    return {"settle_ms": (settled - enabled) * 1e3, "operating_point_v": final}
+    if settled == instants[0]:
+        settled = released
+    return {"settle_ms": max(0.0, max(released, settled) - reference) * 1e3,
+            "release_ms": (released - reference) * 1e3, "operating_point_v": final}
+
+
+def startup(folder, vdd, band, final_window):
+    record = measure.read_table(folder / "startup.data", ["en", "vout", "p1", "rst", "clk", "ok"])
+    enabled = last_rise(record, "en", vdd / 2)
+    released, sequence = reset_sequence(record, vdd)
+    return {**settle_from(record, vdd, band, final_window, enabled, released), **sequence}
 
 
 def startup_ramp(folder, vdd, band, final_window):
     """Settle time counted from the moment both vdd and vmid last reach 99 % of their final values."""
-    record = measure.read_table(folder / "startup_ramp.data", ["supply", "mid", "vout", "p1", "rst"])
-    ready = max(last_rise(record, "supply", 0.99 * record["supply"][-1]), last_rise(record, "mid", 0.99 * record["mid"][-1]))
-    release(record, record["supply"][-1], after=ready)
-    instants = end_of_p1(record, record["supply"][-1], ready)
-    y = measure.sample(record["time"], record["vout"], instants)
-    settled, final = measure.settle_time(instants, y, band, record["time"][-1] - final_window)
-    return {"settle_ms": (settled - ready) * 1e3, "operating_point_v": final}
+    record = measure.read_table(folder / "startup_ramp.data", ["supply", "mid", "vout", "p1", "rst", "clk", "ok"])
+    supply = record["supply"][-1]
+    powered = last_rise(record, "supply", 0.99 * supply)
+    ready = max(powered, last_rise(record, "mid", 0.99 * record["mid"][-1]))
+    released, sequence = reset_sequence(record, supply, after=powered)
+    return {**settle_from(record, supply, band, final_window, ready, released), **sequence}
 
 
 NOMINAL_BIAS_A = 1e-6
@@ -179,7 +245,7 @@ def loop(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["tone", "select", "startup", "startup_ramp", "loop", "bias"])
-    parser.add_argument("--tone-stop-ms", type=float, default=3.235)
+    parser.add_argument("--tone-stop-ms", type=float, default=4.11764705882)
     parser.add_argument("--window", type=int, default=80)
     parser.add_argument("--band-mv", type=float, default=2.0)
     parser.add_argument("--final-ms", type=float, default=0.5)
@@ -199,6 +265,11 @@ def main(argv=None):
             figures = startup(folder, vdd, args.band_mv * 1e-3, args.final_ms * 1e-3)
         else:
             figures = startup_ramp(folder, vdd, args.band_mv * 1e-3, args.final_ms * 1e-3)
+    except SequenceError as error:
+        for name, value in error.figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"genbq.post {args.bench}: {error}", file=sys.stderr)
+        return 1
     except (measure.MeasureError, KeyError, ValueError) as error:
         print(f"genbq.post {args.bench}: {error}", file=sys.stderr)
         return 1

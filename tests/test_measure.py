@@ -89,27 +89,60 @@ def test_fit_refuses_a_short_record():
 
 # DISTORTION
 
-def test_thd_recovers_known_harmonics_at_the_output():
-    numerator, denominator = plan_filter()
-    x = gated_tone(count=52, stop=52)
-    linear = lfilter(numerator, denominator, x)
-    n = np.arange(len(x))
-    fundamental = 0.2
-    second = fundamental * 10 ** (-50 / 20)
-    third = fundamental * 10 ** (-55 / 20)
-    distortion = second * np.cos(2 * np.pi * 6800 / CLOCK_HZ * n + 1) + third * np.cos(2 * np.pi * 10200 / CLOCK_HZ * n)
-    measured = measure.thd_dbc(x, linear + distortion, 3400, CLOCK_HZ)
-    # the fundamental is |H(3400)| x 20 mV, close to 0.2 V
-    steady = abs(np.sum(numerator * np.exp(-2j * np.pi * 3400 / CLOCK_HZ * np.arange(3)))
-                 / np.sum(denominator * np.exp(-2j * np.pi * 3400 / CLOCK_HZ * np.arange(3)))) * 0.02
-    expected = 10 * np.log10((second ** 2 + third ** 2) / steady ** 2)
-    assert measured == pytest.approx(expected, abs=1.0)
+TAU = 0.47e-3
+TONE_PHASE = 2 * np.pi * 3400 / CLOCK_HZ
+BUILD_UP_POLE = (np.exp(-1 / (CLOCK_HZ * TAU)), TONE_PHASE)
 
 
-def test_thd_of_a_linear_record_is_far_below_the_row():
+def building_tone(times, harmonics, fundamental=0.2, offset=0.9):
+    """A tone whose every order rises as 1 - exp(-t / tau) from t = 0, as the biquad's output does after the release."""
+    envelope = 1 - np.exp(-times / TAU)
+    wave = offset + fundamental * envelope * np.sin(2 * np.pi * 3400 * times + 0.3)
+    for order, amplitude in harmonics.items():
+        wave += amplitude * envelope * np.cos(2 * np.pi * 3400 * order * times + order)
+    return wave
+
+
+def test_thd_of_a_building_tone_is_that_of_its_steady_part():
+    times = 30e-6 + np.arange(64) / CLOCK_HZ
+    harmonics = {2: 0.2 * 10 ** (-60 / 20), 3: 0.2 * 10 ** (-66 / 20)}
+    steady = (times > 5 * TAU) & (times < 5 * TAU + 5 / 3400)
+    measured = measure.thd_dbc(times[steady], building_tone(times, harmonics)[steady], 3400, CLOCK_HZ, BUILD_UP_POLE)
+    expected = 10 * np.log10(sum(a ** 2 for a in harmonics.values()) / 0.2 ** 2)
+    assert measured == pytest.approx(expected, abs=0.1)
+    # the whole record from the start reads the harmonics against a fundamental that is not there yet
+    whole = measure.harmonic_amplitudes(times, building_tone(times, harmonics), 3400, CLOCK_HZ, BUILD_UP_POLE)
+    assert 20 * np.log10(whole[1] / harmonics[2]) < -0.5
+
+
+def test_harmonic_amplitudes_keep_each_order_apart():
+    times = 3e-3 + np.arange(24) / CLOCK_HZ
+    amplitudes = measure.harmonic_amplitudes(times, building_tone(times, {2: 2e-3, 3: 0.5e-3, 5: 1e-3}), 3400, CLOCK_HZ, BUILD_UP_POLE)
+    assert amplitudes == pytest.approx([0.2, 2e-3, 0.5e-3, 0, 1e-3], abs=2e-5)
+
+
+def test_thd_of_the_linear_biquad_after_its_release_is_far_below_the_row():
     numerator, denominator = plan_filter()
-    x = gated_tone(count=52, stop=52)
-    assert measure.thd_dbc(x, lfilter(numerator, denominator, x), 3400, CLOCK_HZ) < -100
+    n = np.arange(66)
+    x = 0.02 * np.sin(TONE_PHASE * n + 0.3)
+    y = lfilter(numerator, denominator, x) + 0.9
+    times = n / CLOCK_HZ
+    steady = n >= 38
+    assert measure.thd_dbc(times[steady], y[steady], 3400, CLOCK_HZ, measure.dominant_pole(denominator)) < -100
+
+
+def test_harmonic_fit_refuses_a_short_record():
+    times = np.arange(12) / CLOCK_HZ
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(times, building_tone(times, {}), 3400, CLOCK_HZ, BUILD_UP_POLE)
+
+
+def test_dominant_pole_of_the_plan_filter():
+    radius, angle = measure.dominant_pole(plan_filter()[1])
+    assert radius == pytest.approx(0.876, abs=1e-3)
+    assert -1 / (CLOCK_HZ * np.log(radius)) == pytest.approx(TAU, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.dominant_pole([1.0, -1.5, 0.5])
 
 
 def test_aliasing_folds_harmonics_into_the_first_band():

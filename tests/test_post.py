@@ -169,3 +169,86 @@ def test_bias_ok_that_chatters_as_vmid_ramps_fails(tmp_path):
     write_bias(tmp_path, 2e-6, 2e-6, chatter=True)
     with pytest.raises(measure.MeasureError):
         post.bias(tmp_path, 0.05, 10e-6)
+
+
+# START-UP SEQUENCE AND SETTLING
+
+PERIOD = 1 / 16000
+
+
+def startup_columns(time, ok_at, release_edge=3, step=1e-3, tau=0.3e-3, flip_at=None, mid=None):
+    """Clock, p1, ok, rst and vout of a start-up: rst falls just after the given rising edge after ok."""
+    clk = np.where(np.mod(time, PERIOD) < PERIOD / 2, 1.8, 0.0)
+    edges = np.arange(1, 200) * PERIOD
+    released = edges[edges > ok_at][release_edge - 1] + 5e-9
+    rst = np.where(time < released, 1.8, 0.0)
+    if flip_at is not None:
+        rst[(time > flip_at) & (time < flip_at + 10e-6)] = 1.8
+    reference = 0.9 if mid is None else mid
+    after = np.clip(time - released, 0, None)
+    vout = reference + 0.4e-3 + np.where(time < released, 0.0, step * np.exp(-after / tau))
+    return {"vout": vout, "p1": clk, "rst": rst, "clk": clk, "ok": np.where(time >= ok_at, 1.8, 0.0)}, released
+
+
+def write_record(path, time, columns):
+    header = " time " + " ".join(columns)
+    rows = [" ".join(f"{value:.9e}" for value in [time[k]] + [c[k] for c in columns.values()]) for k in range(len(time))]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def write_startup(folder, ok_at, **options):
+    time = np.arange(0, 3e-3, 1e-6)
+    columns, released = startup_columns(time, ok_at, **options)
+    write_record(folder / "startup.data", time, {"en": np.where(time >= 20e-6, 1.8, 0.0), **columns})
+    return released
+
+
+def test_startup_runs_from_enable_to_a_late_release(tmp_path):
+    # a release step under the band once passed at once; the figure must wait for the release
+    released = write_startup(tmp_path, ok_at=1.5e-3)
+    figures = post.startup(tmp_path, 1.8, 2e-3, 0.5e-3)
+    assert figures["release_ms"] == pytest.approx((released - 20e-6) * 1e3, abs=1e-3)
+    assert figures["settle_ms"] == pytest.approx(figures["release_ms"], abs=1e-3)
+    assert 1.6 < figures["settle_ms"] < 1.8
+    assert figures["release_edges"] == 3 and figures["flips"] == 0
+
+
+def test_startup_runs_to_the_last_entry_into_the_band(tmp_path):
+    released = write_startup(tmp_path, ok_at=0.1e-3, step=20e-3)
+    figures = post.startup(tmp_path, 1.8, 2e-3, 0.5e-3)
+    # 20 mV decaying with 0.3 ms is within 2 mV after 0.3 ms x ln 10; the next end of p1 counts
+    entry = released + 0.3e-3 * np.log(10)
+    assert entry * 1e3 - 0.02 < figures["settle_ms"] + 0.02 < entry * 1e3 + PERIOD * 1e3
+    assert figures["release_ms"] == pytest.approx((released - 20e-6) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge", [2, 4])
+def test_startup_fails_a_release_on_another_clock_edge(tmp_path, edge):
+    write_startup(tmp_path, ok_at=0.1e-3, release_edge=edge)
+    with pytest.raises(post.SequenceError) as error:
+        post.startup(tmp_path, 1.8, 2e-3, 0.5e-3)
+    assert error.value.figures["release_edges"] == edge
+
+
+def test_startup_fails_a_reset_that_flips_and_prints_the_count(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, ok_at=0.1e-3, flip_at=1.2e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["startup"]) == 1
+    captured = capsys.readouterr()
+    assert "flips = 2" in captured.out and "release_edges = 3" in captured.out
+    assert "changed 2 more times" in captured.err
+
+
+def test_startup_ramp_follows_vmid_and_counts_from_vmid_at_its_value(tmp_path):
+    time = np.arange(0, 4e-3, 1e-6)
+    mid = np.interp(time, [0, 1e-6, 1.001e-3, 4e-3], [0, 0, 0.9, 0.9])
+    columns, released = startup_columns(time, ok_at=0.8e-3, mid=mid)
+    supply = np.interp(time, [0, 1e-6, 4e-3], [0, 1.8, 1.8])
+    write_record(tmp_path / "startup_ramp.data", time, {"supply": supply, "mid": mid, **columns})
+    figures = post.startup_ramp(tmp_path, 1.8, 2e-3, 0.5e-3)
+    ready = 1e-6 + 0.99 * 1e-3
+    assert figures["release_ms"] == pytest.approx((released - ready) * 1e3, abs=1e-3)
+    assert figures["release_ms"] < 0
+    # vout follows vmid into the band about 8 us after vmid reaches 99 %; the next end of p1 counts
+    assert 0 < figures["settle_ms"] < 0.08
