@@ -69,8 +69,12 @@ def tone(folder, vdd, tone_stop):
     f0, q, gain = measure.tone_figures(x, y, CLOCK_HZ)
     start, stop = steady_window(released, tone_stop)
     steady = (instants >= start) & (instants < stop)
-    thd = measure.thd_dbc(instants[steady], y[steady], TONE_HZ, CLOCK_HZ, measure.dominant_pole(denominator))
-    return {"f0_hz": f0, "q": q, "peak_gain_db": gain, "thd_dbc": thd, "samples": len(y), "thd_samples": int(steady.sum())}
+    pole = measure.dominant_pole(denominator)
+    amplitudes = measure.harmonic_amplitudes(instants[steady], y[steady], TONE_HZ, CLOCK_HZ, pole)
+    return {"f0_hz": f0, "q": q, "peak_gain_db": gain,
+            "thd_dbc": measure.thd_dbc(instants[steady], y[steady], TONE_HZ, CLOCK_HZ, pole),
+            "hd2_dbc": 20 * np.log10(amplitudes[1] / amplitudes[0]), "hd3_dbc": 20 * np.log10(amplitudes[2] / amplitudes[0]),
+            "samples": len(y), "thd_samples": int(steady.sum())}
 
 
 def select(folder, vdd, window):

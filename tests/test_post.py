@@ -252,3 +252,17 @@ def test_startup_ramp_follows_vmid_and_counts_from_vmid_at_its_value(tmp_path):
     assert figures["release_ms"] < 0
     # vout follows vmid into the band about 8 us after vmid reaches 99 %; the next end of p1 counts
     assert 0 < figures["settle_ms"] < 0.08
+
+
+# THD WINDOW
+
+def test_steady_window_is_whole_cycles_ending_at_the_tone_stop():
+    start, stop = post.steady_window(0.2e-3, 14 / 3400)
+    assert stop == pytest.approx(14 / 3400)
+    assert (stop - start) * 3400 == pytest.approx(5)
+    assert start > 0.2e-3 + 5 * 0.47e-3
+
+
+def test_steady_window_refuses_a_release_too_late_for_three_cycles():
+    with pytest.raises(measure.MeasureError):
+        post.steady_window(1.0e-3, 14 / 3400)
