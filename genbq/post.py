@@ -216,7 +216,12 @@ def vmid_thresholds(record, vdd):
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise measure.MeasureError(f"ok rose {len(rises)} and fell {len(falls)} times as vmid went up and down, not once each")
     on, off = measure.sample(time, record["vmid_sweep"], [rises[0], falls[0]])
-    return {"ok_on_ratio": on / vdd, "ok_off_ratio": off / vdd, "ok_hysteresis_mv": (on - off) * 1e3}
+    low = measure.crossings(time, record["ok_sweep"], 0.1 * vdd, rising=True)
+    high = measure.crossings(time, record["ok_sweep"], 0.9 * vdd, rising=True)
+    if len(low) != 1 or len(high) != 1:
+        raise measure.MeasureError("ok did not rise once through 10 % and 90 % of vdd as vmid went up")
+    return {"ok_on_ratio": on / vdd, "ok_off_ratio": off / vdd, "ok_hysteresis_mv": (on - off) * 1e3,
+            "ok_rise_us": (high[0] - low[0]) * 1e6}
 
 
 LOOPS = {"pm1_deg": ("11", "12"), "pm2_deg": ("22", "21")}

@@ -62,6 +62,12 @@ five mismatch samples at each.
 
 The rows not yet measured stand in signoff/pending with their reasons.
 
+The power-down figure rests on the kit's combined model set (libs.tech/combined), the one
+that signoff loads. With it the sequencer alone leaks 1.0 nA at ff, 1.98 V and 85 C, against
+6.0 nA with the older libs.tech/ngspice set in the same run, and the kit's hd Liberty implies
+about 19 nA at 85 C. Even the Liberty's figure leaves the 100 nA row a wide margin
+(runs/seq_leakage.md).
+
 ## Ports
 
 | Pin | Direction | Function |

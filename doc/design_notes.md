@@ -76,3 +76,36 @@ the schematic at tt unless it says otherwise.
   ns into 150 fF at slow_cold. The pfet is now four times the nfet.
 - **Timing moving from period to period.** At ngspice's default tolerance the slow delay
   chain's edges landed up to 7 ns apart between periods. The block bench sets reltol 1e-4.
+
+## vmid detector
+
+- **Threshold at 0.5 to 0.7 V, no hysteresis.** The first detector let an nfet with its gate
+  on vmid outvote a 0.1 uA copy of the bias current, so it tripped at the nfet's threshold,
+  which tracks neither vdd nor the corner, and it crossed slowly. With vmid ramped behind vdd
+  the reset was released at about 0.55 V, and ok sat mid-rail for about a clock period on the
+  sequencer's asynchronous reset. vmid is now compared with 0.4 of vdd from a divider of ten
+  equal res_high_po units (about 3 MOhm, 0.6 uA at 1.8 V, cut by a pfet when disabled). The
+  comparator is an lvt nfet pair on a 0.125 uA copy of the beta multiplier's nfet, with a
+  pfet mirror load. Once vmid is seen, an nfet shorts the bottom unit and the tap falls to
+  3/9 of vdd. The bias bench ramps vmid up and down and finds ok rising at 0.401 to 0.402 of
+  vdd and 123 to 141 mV of hysteresis over the three corners, and ok switches within 0.1 us.
+- **ok at the enable edge.** With en low the old detector held its output low, which reads
+  as vmid present, so ok depended on start alone at the enable edge. The comparator output
+  is now held high (vmid absent) while disabled, and ok rises only once the comparator has
+  seen vmid.
+
+## Measurements
+
+- **Start-up timed before the release.** The settle search began at the en edge. While the
+  reset holds the output at vmid plus the offset, every sample lies in the 2 mV band, so a
+  release step under 2 mV passed however late the release came. The search now starts at the
+  release, and the figure runs to the later of the release and the last entry into the band.
+  The post also fails a run whose reset changes again after the release, or whose release
+  does not come on the third rising clock edge after ok, and prints both counts.
+- **THD read during the build-up.** The harmonics came from the residual of the H(z) fit
+  over the whole record, against the steady fundamental, while the output was still
+  building up. THD is now fitted on whole tone cycles that start more than 5 tau after the
+  release. Even there about 0.7 % of the start transient is left, and on its own it put the
+  harmonic fit's floor near -65 dBc, so the fit carries a sinusoid that decays with the
+  fitted pole. Eleven tone cycles left only two whole cycles after 5 tau, so the tone now
+  stops after 14 cycles (five whole cycles in the window, 0.88 ms of ring-down for the fit).
