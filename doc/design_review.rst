@@ -108,3 +108,69 @@ run that covers it. Status is as of the first whole-circuit cut.
        the sequencer holds the reset until vmid exists and then counts its three edges.
      - Own row startup_vmid_late at every corner (vdd up at once, vmid 1 ms later, settle
        counted from vmid); own row bias_ok_needs_vmid.
+   * - 14
+     - No row judged the clock generator's timing, the OTA's gain at the ends of its swing or
+       its settling, or the switch resistance, and the clkgen and ota benches never ran. A p1e
+       driver moved onto the late chain removes the early lead, so the late switch injects
+       about 3 fF per volt of vout into vg1, and every locked row still passes.
+     - serious
+     - Own rows at every corner from the block benches. Clock generator: shortest and longest
+       gap between the phases, early clearance on both clock edges (the early phase at 10 % of
+       its swing before the late phase leaves 90 %, true and complement), complement skew, and
+       every output at its off level with en low and the clock stopped low or high. OTA: DC
+       gain with the output held at 0.6 V and at 1.2 V, and settling of a 0.3 V step to 0.1 %.
+       Transmission gate: the highest on-resistance from 0.6 to 1.2 V. Every corner met, so
+       neither block was changed.
+     - clkgen bench (rows clkgen_nonoverlap_min, clkgen_nonoverlap_max,
+       clkgen_early_clearance, clkgen_complement_skew, clkgen_off_in_powerdown), ota bench
+       (ota_gain_low_swing, ota_gain_high_swing, ota_settling), tg bench (tg_on_resistance).
+   * - 15
+     - The start-up figure timed an output that the reset still held. The settle search began
+       at the en edge, so a release step under 2 mV passed however late the release came, and
+       the vmid-late case reported 0.021 ms, before the filter ran.
+     - moderate
+     - The settle search starts at the release. The figure runs from enable (from vmid at its
+       value in the own rows) to the later of the release and the last entry into the 2 mV
+       band, and the release delay is printed as release_ms. The post also fails a run whose
+       reset changes again after its release (flips) or is not released on the third rising
+       clock edge after ok (release_edges).
+     - Locked row startup and own rows startup_supply_ramp, startup_vmid_late and
+       startup_vmid_ramp, rerun at every corner. Known-answer tests in tests/test_post.py: a
+       late release, a last entry after the release, a release on edge 2 or 4, a reset that
+       flips, and a vmid ramp that the output follows.
+   * - 16
+     - The vmid detector tripped at 0.5 to 0.7 V with no hysteresis. With vmid ramped behind
+       vdd the reset was released at about 0.55 V, and ok sat mid-rail on the asynchronous
+       reset for about a clock period. The supply-ramp case raised vmid before vdd, the order
+       that the datasheet forbids.
+     - moderate
+     - vmid is compared with 0.4 of vdd from a res_high_po divider, cut when disabled, by an
+       lvt comparator on a copy of the bias current. Once vmid is seen, the tap falls to 3/9 of
+       vdd. The supply-ramp cases keep en tied high and bring vmid in after vdd.
+     - Own rows bias_vmid_threshold and bias_vmid_hysteresis (the bias bench ramps vmid up and
+       down), startup_vmid_ramp (vmid ramped over 1 ms and 5 ms behind vdd),
+       startup_supply_ramp and startup_vmid_late, at every corner.
+   * - 17
+     - THD was read while the tone was still building up. The harmonics came from the fit
+       residual over the record from the release but were divided by the steady fundamental,
+       so HD2 could read about 2.3 dB low and HD3 about 2.9 dB low.
+     - moderate
+     - THD is fitted on the samples at the end of p1 over whole tone cycles that start more
+       than 5 tau after the release and end where the tone stops: the tone, its harmonics to
+       the fifth, a constant, and a sinusoid decaying with the fitted pole for what is left
+       of the start transient. The tone stops after 14 cycles, so five whole cycles fit.
+     - Stretch row thd at tt. Known-answer tests in tests/test_measure.py: a tone whose every
+       order builds up as 1 - exp(-t/tau) gives the THD of its steady part, each harmonic
+       order is kept apart, and the linear biquad after its release reads below -100 dBc.
+   * - 20
+     - Two sizing comments disagreed with their devices (the transmission gate's pfet
+       strength, the OTA's folding-source current). The kit's Liberty puts the sequencer's
+       cells near 20 nA at 85 C against 1.5 nA measured for the whole IP.
+     - moderate
+     - The two comments sit in the transmission-gate and OTA schematics and are corrected
+       there. genbq_seq was run alone at ff, 1.98 V and 85 C with the clock stopped low and
+       high, with both model sets of the kit, and at the Liberty's own conditions: 1.0 nA with
+       the combined set that signoff loads, 6.0 nA with the older libs.tech/ngspice set, and
+       52 to 54 nA from the Liberty at 100 C and 1.95 V. The gap lies in the models, and the
+       README says which set the power-down margin rests on.
+     - The recorded run in runs/seq_leakage.md.
