@@ -2,7 +2,7 @@ genbq core_tone: the core alone on bench phases, 20 mV peak at 3.4 kHz, sampled 
 .include trim_codes.spice
 * Where genbq_bias is a listed cell, signoff drops this copy and supplies its own.
 .include ../build/xschem/genbq_bias.spice
-.param tone_stop=3.23529411765m
+.param tone_stop=4.11764705882m
 
 * SUPPLY, MID-RAIL AND BIAS
 vsupply vdd 0 {vdd}
