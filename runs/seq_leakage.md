@@ -4,8 +4,7 @@ The sequencer (two dfrtp_1, clkbuf_1, inv_1, nor2b_1, nand2b_1 and or2_0, simula
 kit's cell layouts, extracted) was run alone in its power-down state: arstn low, so both flops
 are cleared, rst high and rstb low, with the clock stopped low in one copy and high in the other.
 Each copy has its own supply source. The current is the average from 100 to 200 us of a
-200 us transient at Gear and the tolerances that signoff uses for the whole circuit
-(reltol 1e-4, abstol 1e-14, vntol 1e-7); it moves by less than 1 pA against the average from
+200 us transient at Gear with reltol 1e-4, abstol 1e-14 and vntol 1e-7; it moves by less than 1 pA against the average from
 50 to 100 us. The same deck then runs at the Liberty's own conditions, 100 C and 1.95 V.
 
 ## Commands
