@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan. They worked by reading and hand calculation. A second review of the plan later
-added one case (11). The table keeps each finding, what was done about it and the test or
-run that covers it. Status is as of the first whole-circuit cut.
+added one case (11), and a review of the first whole-circuit cut added 12 to 20. The table
+keeps each finding, what was done about it and the test or run that covers it. Status is as of
+the drawn core, whose extraction every bench of the whole circuit simulates.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +109,33 @@ run that covers it. Status is as of the first whole-circuit cut.
        the sequencer holds the reset until vmid exists and then counts its three edges.
      - Own row startup_vmid_late at every corner (vdd up at once, vmid 1 ms later, settle
        counted from vmid); own row bias_ok_needs_vmid.
+   * - 12
+     - CI could not meet its budget: the whole circuit cost 4.5 CPU-s a clock period, and the
+       first cut's run took 15,294 CPU-s, about 127 min on 2 cores against the 120 min limit.
+       Extraction, the drawn-block configurations, the model bench and the logic flow add
+       about a quarter.
+     - serious
+     - The bench clock has flat breakpoints every 125 ns from 0.25 to 3 us after each edge,
+       which removed the Newton failures that flipped the sequencer's flops, so every bench
+       runs Gear at the default tolerances; the tone bench's run without mismatch, which
+       carries the THD row, sets reltol 1e-4. Records no longer than their figures need
+       (start-up 3 ms, power 2 ms, leakage without clock breakpoints). The benches simulate
+       Magic's extraction of the core with its parallel fingers merged (half the transistors,
+       the same figures). The configurations run side by side.
+     - The whole CI run on a clean clone, timed, with each run's CPU time, in runs/.
+   * - 13
+     - Unswitched coupling between routing tracks bypasses stray insensitivity: about 10 fF
+       from vout to vg1 moves Q from 5.03 to 4.91, and about 45 fF fails the Q row at
+       slow_cold.
+     - serious
+     - The top-plate nets run as one group, with a vmid shield to every driven track, and no
+       driven track crosses them: the grid's top-plate buses leave below it and its
+       bottom-plate buses above it, the top-plate switches and their bus lie left of the
+       driven ones with vmid tracks and a vmid drop between, and OTA1's output v1 reaches its
+       net around the left side and over the grid's own bus. The extraction gives 0.038 fF
+       from every driven signal net to every top-plate net together.
+     - Locked f0, q and peak_gain rows on the extraction; core_f0 of genbq_core on the drawn
+       core alone.
    * - 14
      - No row judged the clock generator's timing, the OTA's gain at the ends of its swing or
        its settling, or the switch resistance, and the clkgen and ota benches never ran. A p1e
@@ -162,6 +190,26 @@ run that covers it. Status is as of the first whole-circuit cut.
      - Stretch row thd at tt. Known-answer tests in tests/test_measure.py: a tone whose every
        order builds up as 1 - exp(-t/tau) gives the THD of its steady part, each harmonic
        order is kept apart, and the linear biquad after its release reads below -100 dBc.
+   * - 18
+     - The capacitor counts could not be placed point-symmetric: the f0 and Q trim rows each
+       held two odd sets, and trim units beside the grid pull the centroids of C4 and C6 off
+       the grid's centre.
+     - moderate
+     - scripts/capacitors.py solves the counts with the placement's parity. C4 has two fixed
+       trim units (4.2 um) and C6 two f0-size fixed units; the trim units are split between a
+       row above and a row below the grid. The single f0 and Q LSB units stand at the middle
+       of their rows (design notes).
+     - The core's LVS; the f0 and q rows on the extraction.
+   * - 19
+     - The loop bench did not measure the circuit that its rows claim: it held the trim
+       switches at code 8 and typed its wire loads, so a trim code of 12 added about 60 fF
+       that it left out, and no layout edit reached it.
+     - moderate
+     - The loop deck takes the trim pins from the generated trim-code file, through copies of
+       the core's trim inverters, and its replica loads and each capacitor's fringe between
+       its plates from `signoff extract` of genbq_core, written in the build by
+       scripts/loop_loads.py.
+     - Locked stability rows; genbq_ota's ota_stability row on the drawn OTA.
    * - 20
      - Two sizing comments disagreed with their devices (the transmission gate's pfet
        strength, the OTA's folding-source current). The kit's Liberty puts the sequencer's

@@ -165,3 +165,28 @@ run with `signoff sim` on a copy of signoff/genbq.toml that gives genbq_ota its 
   harmonic fit's floor near -65 dBc, so the fit carries a sinusoid that decays with the
   fitted pole. Eleven tone cycles left only two whole cycles after 5 tau, so the tone now
   stops after 14 cycles (five whole cycles in the window, 0.88 ms of ring-down for the fit).
+## CI time
+
+- **Flops flipped after failed Newton steps, and the tight tolerances that held them cost 1.5 times.** Debug prints in a rebuilt ngspice 45 placed the failures in OTA1's folded cascode 0.6 to 2.3 us after a clock edge, with steps of 80 to 250 ns. This ngspice is built with its predictor, so the retry after a failed step starts from the failed iterate, and the flops' reset input had been driven to hundreds of volts there. The bench clock now has flat breakpoints every 125 ns from 0.25 to 3 us after each edge and over the first 31 us, and every bench runs Gear at the default tolerances. The post scripts still fail a run whose reset is released more than once.
+- **THD at the solver's floor.** At the default tolerances the tone bench read -63.8 dBc at tt, against -81.3 dBc at reltol 1e-4 and -81.6 dBc with the old abstol and vntol too. The run without mismatch, which carries the THD row, sets reltol 1e-4 (281 CPU s against 159 s). f0, Q and gain moved by under 0.1 % between the two, so the mismatch samples stay at the default. Start-up at slow_cold read 0.32386 and 0.88636 ms against 0.32387 and 0.88636 ms with the tight set, and select 19.097 dB against 19.095 dB.
+- **Leakage bench spent its time on clock breakpoints.** The held clock still carried the PWL source's breakpoints for the whole record. The bench now takes a clock of nine periods. A 300 ms record at fast_hot showed floating nodes of the disabled core drifting for about 30 ms (1.51 nA at 3 ms, 1.58 nA from 30 ms on), so the current is averaged from 50 to 60 ms, at about 20 CPU s a run against 155 s.
+
+## Core assembly
+
+These were found by signoff's DRC, LVS and extraction of the core and by benches of the whole
+circuit on its extraction.
+
+- **Floating wells in the reset switches.** The two reset switches sit upside down between
+  each OTA's output and input pins, so their vdd rail runs along the bottom and their vss rail
+  along the top, and nothing joined them. LVS reported two pfet bodies on wells of their own.
+  Each pair of rails now runs on metal1 to the supply straps beside its OTA.
+- **vin open.** The vin track was drawn from the start of the driven switch row only, which
+  left the first switch's via on a scrap of metal3 under the minimum area and vin's label off
+  the track. Every bus track now spans its whole switch row.
+- **Extraction doubled the run time.** Magic extracts each finger of a transistor as a device
+  of its own, so each OTA went from 38 transistors to 111, and a start-up run of the whole
+  circuit from 140 to 245 CPU s. scripts/merge_fingers.py joins fingers that share every net,
+  the length and the finger width back into one device, and drops dummies with every terminal
+  on one net (304 transistors to 150). The core alone gave 3397.51 Hz, Q 5.0045 and 20.071 dB
+  at tt from Magic's netlist and 3397.51 Hz, 5.0046 and 20.071 dB from the merged one, at
+  14 CPU s against 23 s. Both configurations that simulate the core take the merged netlist.
