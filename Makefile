@@ -9,7 +9,7 @@ LEAVES := genbq_ota genbq_tg genbq_bias genbq_clkgen
 DRAWN := genbq_tg genbq_inv genbq_ota
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout-cells layout seq test tone figures clean
+.PHONY: all netlists layout-cells layout seq test tone figures crossings clean
 
 all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice build/merged/genbq_core.spice
 
@@ -43,7 +43,7 @@ build/layout/genbq_core.gds: layout/genbq_core.tcl layout/genbq_capgrid.tcl $(DR
 # EXTRACTED CORE
 # Magic's extraction of the core, its fingers merged into the netlist that the benches simulate,
 # and the loop bench's replica loads.
-build/extracted/genbq_core.spice: build/layout/genbq_core.gds netlist/genbq_core.spice netlist/genbq_caps.spice netlists
+build/extracted/genbq_core.spice: build/layout/genbq_core.gds netlist/genbq_core.spice netlist/genbq_caps.spice $(LEAVES:%=build/xschem/%.spice) layout/extract.toml
 	signoff extract layout/extract.toml genbq_core
 
 build/merged/genbq_core.spice: build/extracted/genbq_core.spice scripts/merge_fingers.py
@@ -120,6 +120,15 @@ test: all
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \
 	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; exit $$status
+
+# CROSSINGS (a recorded run, not CI)
+# Each block's shortest bench, and start-up for the whole circuit, at the corners that the
+# specification's ranges allow beyond its three; runs/crossings.md keeps the result.
+crossings: all
+	$(PYTHON) scripts/crossings_config.py --write build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml bias clkgen ota tg loop core_tone startup --samples 0 \
+	  -j $(JOBS) --out build/crossings/out 2>&1 | tee build/crossings/sim.log
+	$(PYTHON) scripts/run_times.py build/crossings/out > build/crossings/times.md
 
 # MAIN BENCH AT TYPICAL
 tone: all
