@@ -182,5 +182,6 @@ echo "iavg_ua = $&iavg_ua"
 echo "off_na_clk_low = $&off_na_clk_low"
 echo "off_na_clk_high = $&off_na_clk_high"
 echo "off_wrong_outputs = $&wrong_outputs"
+rusage time
 .endc
 .end

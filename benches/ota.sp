@@ -139,6 +139,7 @@ echo "pm_light_deg = $&pm_light_deg"
 echo "pm_heavy_deg = $&pm_heavy_deg"
 echo "ugf_light_mhz = $&ugf_light_mhz"
 echo "ugf_heavy_khz = $&ugf_heavy_khz"
+rusage time
 .endc
 
 .end

@@ -23,5 +23,6 @@ meas dc ron_mid_kohm find ron_kohm at=0.9 > /dev/null
 echo "ron_max_kohm = $&ron_max_kohm"
 echo "ron_min_kohm = $&ron_min_kohm"
 echo "ron_mid_kohm = $&ron_mid_kohm"
+rusage time
 .endc
 .end
