@@ -88,7 +88,8 @@ the schematic at tt unless it says otherwise.
   comparator is an lvt nfet pair on a 0.125 uA copy of the beta multiplier's nfet, with a
   pfet mirror load. Once vmid is seen, an nfet shorts the bottom unit and the tap falls to
   3/9 of vdd. The bias bench ramps vmid up and down and finds ok rising at 0.401 to 0.402 of
-  vdd and 123 to 141 mV of hysteresis over the three corners, and ok switches within 0.1 us.
+  vdd, 123 to 141 mV of hysteresis and a 10 to 90 % rise of ok within 0.08 us over the three
+  corners (runs/own_rows.md). The detector adds about 1.2 uW to the enabled power.
 - **ok at the enable edge.** With en low the old detector held its output low, which reads
   as vmid present, so ok depended on start alone at the enable edge. The comparator output
   is now held high (vmid absent) while disabled, and ok rises only once the comparator has
