@@ -95,8 +95,8 @@ meas tran end_rise when error_rise=0.3m cross=last
 meas tran end_fall when error_fall=0.3m cross=last
 let settle_rise_us = (end_rise - 1u)*1e6
 let settle_fall_us = (end_fall - 21u)*1e6
-echo "settle_rise_us = $&settle_rise_us"
 let settle_us = (settle_rise_us + settle_fall_us + abs(settle_rise_us - settle_fall_us)) / 2
+echo "settle_rise_us = $&settle_rise_us"
 echo "settle_fall_us = $&settle_fall_us"
 echo "settle_us = $&settle_us"
 

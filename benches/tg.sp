@@ -1,6 +1,5 @@
 genbq_tg on-resistance over the signal range, switch closed
 .include ../build/xschem/genbq_tg.spice
-.csparam supply={vdd}
 
 * SWITCH CLOSED
 vvdd vdd 0 {vdd}
