@@ -1,6 +1,5 @@
 genbq_tg on-resistance over the signal range, switch closed
 .include ../build/xschem/genbq_tg.spice
-.csparam supply={vdd}
 
 * SWITCH CLOSED
 vvdd vdd 0 {vdd}
@@ -23,5 +22,6 @@ meas dc ron_mid_kohm find ron_kohm at=0.9 > /dev/null
 echo "ron_max_kohm = $&ron_max_kohm"
 echo "ron_min_kohm = $&ron_min_kohm"
 echo "ron_mid_kohm = $&ron_mid_kohm"
+rusage time
 .endc
 .end
