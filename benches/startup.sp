@@ -20,9 +20,7 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 set wr_singlescale
 set wr_vecnames
 save en vout clk xdut.p1 xdut.rst xdut.ok
-* Steps capped at 0.25 us: with longer steps and the solver's default tolerances, a flop of the
-* sequencer now and then settled in its other state between clock edges.
-tran 0.25u 3m
+tran 0.25u 3m 0 1u
 rusage time
 let p1 = v(xdut.p1)
 let rst = v(xdut.rst)

@@ -19,9 +19,7 @@ rsource midref vin 10k
 xdut vdd 0 vmid vin vout clk en f0_trim3 f0_trim2 f0_trim1 f0_trim0 q_trim3 q_trim2 q_trim1 q_trim0 genbq
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
-* Steps capped at 0.25 us: with longer steps and the solver's default tolerances, a flop of the
-* sequencer now and then settled in its other state between clock edges.
-.tran 0.25u {tstop}
+.tran 0.25u {tstop} 0 1u
 .control
 set wr_singlescale
 set wr_vecnames

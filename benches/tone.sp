@@ -1,4 +1,4 @@
-genbq tone: 20 mV peak at 3.4 kHz for 11 cycles, then ring-down, sampled at the end of p1
+genbq tone: 20 mV peak at 3.4 kHz for 14 cycles, then ring-down, sampled at the end of p1
 .include ../netlist/genbq.spice
 .include trim_codes.spice
 .param tone_stop=4.11764705882m
