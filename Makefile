@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists layout-cells layout seq test tone figures crossings clean
 
-all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice build/merged/genbq_core.spice
+all: netlists layout seq build/benches/clock.spice build/benches/clock_listen.spice build/benches/phases.spice build/benches/loop_loads.spice build/merged/genbq_core.spice build/merged/genbq_ota.spice
 
 # SCHEMATIC NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -46,7 +46,10 @@ build/layout/genbq_core.gds: layout/genbq_core.tcl layout/genbq_capgrid.tcl $(DR
 build/extracted/genbq_core.spice: build/layout/genbq_core.gds netlist/genbq_core.spice netlist/genbq_caps.spice $(LEAVES:%=build/xschem/%.spice) layout/extract.toml
 	signoff extract layout/extract.toml genbq_core
 
-build/merged/genbq_core.spice: build/extracted/genbq_core.spice scripts/merge_fingers.py
+build/extracted/genbq_ota.spice: build/layout/genbq_ota.gds build/xschem/genbq_ota.spice layout/extract.toml
+	signoff extract layout/extract.toml genbq_ota
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< --write $@
 
 build/benches/loop_loads.spice: build/extracted/genbq_core.spice scripts/loop_loads.py
