@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tabulates the CPU time of every ngspice run under a signoff output folder, from each run's log."""
+"""Tabulates the analysis time that every ngspice run under a signoff output folder reports in its log."""
 
 import argparse
 import os
@@ -26,11 +26,11 @@ def main():
     rows = [row for folder in args.folders for row in runs(folder)]
     if not rows:
         sys.exit("run_times: no run.log found")
-    print(f"| Bench | Point | CPU s |\n|---|---|---|")
+    print(f"| Bench | Point | Analysis s |\n|---|---|---|")
     for bench, point, seconds in rows:
         print(f"| {bench} | {point} | {'not in log' if seconds is None else f'{seconds:.1f}'} |")
     known = [seconds for *_, seconds in rows if seconds is not None]
-    print(f"\n{len(rows)} runs, {sum(known):.0f} CPU s in all; {len(rows) - len(known)} without a time; {os.cpu_count()} cores here.")
+    print(f"\n{len(rows)} runs, {sum(known):.0f} s of analysis in all; {len(rows) - len(known)} without a time; {os.cpu_count()} cores here.")
 
 
 if __name__ == "__main__":

@@ -24,50 +24,97 @@ on pins.
                                                                   └─────────────────────┘
 ```
 
-| Block | Source | Contents |
-|---|---|---|
-| genbq | netlist/genbq.spice | top level: the four blocks below |
-| genbq_core | netlist/genbq_core.spice | two OTAs, every switch, reset and trim switches, trim inverters |
-| capacitor arrays | netlist/genbq_caps.spice | identical cap_mim_m3_1 units, written by scripts/capacitors.py |
-| capacitor grid | layout/genbq_capgrid.tcl | common-centroid layout of the arrays, placed from the map that scripts/capacitors.py writes |
-| genbq_ota | xschem/genbq_ota.sch | single-ended folded cascode, nfet lvt input pair |
-| genbq_tg | xschem/genbq_tg.sch | lvt transmission gate |
-| genbq_bias | xschem/genbq_bias.sch | beta multiplier on res_high_po, start-up, enable, ok |
-| genbq_clkgen | xschem/genbq_clkgen.sch | cross-coupled NOR non-overlapping clocks, early phases |
-| genbq_seq | rtl/genbq_seq.sv | reset sequencer, synthesised to sky130_fd_sc_hd |
+| Block | Source | Layout | Contents |
+|---|---|---|---|
+| genbq | netlist/genbq.spice | | top level: the four blocks below |
+| genbq_core | netlist/genbq_core.spice | layout/genbq_core.tcl | two OTAs, every switch, reset and trim switches, trim inverters |
+| capacitor arrays | netlist/genbq_caps.spice | layout/genbq_capgrid.tcl | identical cap_mim_m3_1 units, both written from scripts/capacitors.py |
+| genbq_ota | xschem/genbq_ota.sch | layout/genbq_ota.tcl | single-ended folded cascode, nfet lvt input pair |
+| genbq_tg | xschem/genbq_tg.sch | layout/genbq_tg.tcl | lvt transmission gate |
+| trim inverter | in netlist/genbq_core.spice | layout/genbq_inv.tcl | long-channel inverter for each trim bit |
+| genbq_bias | xschem/genbq_bias.sch | | beta multiplier on res_high_po, start-up, enable, ok |
+| genbq_clkgen | xschem/genbq_clkgen.sch | | cross-coupled NOR non-overlapping clocks, early phases |
+| genbq_seq | rtl/genbq_seq.sv | | reset sequencer, synthesised to sky130_fd_sc_hd |
+
+The core and the OTA are drawn. Every bench of the whole circuit simulates the core as Magic's
+extraction of its layout (capacitance only), with the parallel fingers of each transistor
+merged back into one device by scripts/merge_fingers.py; the bias, the clock generator and the
+sequencer are simulated as schematics, the sequencer as the kit's cell layouts, extracted.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the design-centre trim
-codes 8/8, and was made by the CI run recorded in runs/ci_84609f7.md. Worst is the worst
-value over the corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V, 85 C) and, where the row has them,
-five mismatch samples at each.
+Every figure below was made by the CI run recorded in runs/ci_278b51a.md, at the design-centre
+trim codes 8/8. Worst is the worst value over the corners (tt; ss, 1.62 V, -40 C; ff, 1.98 V,
+85 C) and, where the row has them, five mismatch samples at each. In the From column, layout
+means that the core (both OTAs, every switch and the capacitor arrays) is simulated as the
+extraction of its layout, with the bias, the clock generator and the sequencer as schematics.
 
-| Row | Specification | Worst | Where |
-|---|---|---|---|
-| f0 after trim | 3332 to 3468 Hz | 3398.5 Hz (range 3398.5 to 3400.7) | slow_cold, sample 4 |
-| Q after trim | 4.5 to 5.5 | 5.087 (range 4.956 to 5.087) | fast_hot, sample 5 |
-| Peak gain | 19 to 21 dB | 20.24 dB (range 19.97 to 20.24) | fast_hot, sample 5 |
-| Start-up, enable to within 2 mV | at most 2.5 ms | 0.886 ms | slow_cold, sample 1 |
-| Enabled power | at most 30 uW at tt | 18.5 uW | tt |
-| Power-down current, 85 C, clock stopped | at most 100 nA | 1.53 nA | fast_hot, clock high |
-| THD at 200 mV peak output (stretch) | at most -60 dBc at tt | -81.7 dBc | tt |
-| 3.4 kHz over 1.6 kHz, equal tones | at least 12 dB | 18.98 dB | slow_cold |
-| Phase margin, integrator 1, worse phase | at least 60 deg | 74.2 deg | fast_hot |
-| Phase margin, integrator 2, worse phase | at least 60 deg | 86.2 deg | fast_hot |
-| Bias start-up to within 5 % | at most 50 us | 1.24 us | slow_cold |
-| Start-up, en tied high, vdd ramped in 1 us and 1 ms (own row) | at most 2.5 ms | 0.916 ms | tt, 1 ms ramp |
-| Start-up, vmid 1 ms after vdd (own row) | at most 2.5 ms | 0.021 ms | slow_cold |
-| Model f0 against the transistors | within 1 % | not measured: no model yet | |
-| Sequencer bench, reset test, flow and slack | see the limits | not measured: not built yet | |
+| Row | Specification | Worst | Where | From |
+|---|---|---|---|---|
+| f0 after trim | 3332 to 3468 Hz | 3395.7 Hz (range 3395.7 to 3399.3) | fast_hot, sample 1 | layout |
+| Q after trim | 4.5 to 5.5 | 5.052 (range 4.959 to 5.052) | fast_hot, sample 4 | layout |
+| Peak gain | 19 to 21 dB | 20.16 dB (range 19.97 to 20.16) | fast_hot, sample 2 | layout |
+| Start-up, enable to within 2 mV | at most 2.5 ms | 1.074 ms | fast_hot, sample 2 | layout |
+| Enabled power | at most 30 uW at tt | 19.7 uW | tt | layout |
+| Power-down current, 85 C, clock stopped | at most 100 nA | 1.58 nA | fast_hot, clock high | layout |
+| THD at 200 mV peak output (stretch) | at most -60 dBc at tt | -84.8 dBc | tt | layout |
+| 3.4 kHz over 1.6 kHz, equal tones | at least 12 dB | 18.99 dB | slow_cold | layout |
+| Phase margin, integrator 1, worse phase | at least 60 deg | 75.7 deg | fast_hot | drawn OTA, extracted loads |
+| Phase margin, integrator 2, worse phase | at least 60 deg | 85.8 deg | fast_hot | drawn OTA, extracted loads |
+| Bias start-up to within 5 % | at most 50 us | 1.24 us | slow_cold | schematic bias, drawn OTA |
+| Core alone, f0 on bench phases (genbq_core) | 3332 to 3468 Hz | 3395.6 Hz | fast_hot | layout |
+| OTA stability, worst loop and phase (genbq_ota) | at least 60 deg | 75.7 deg | fast_hot | drawn OTA, extracted loads |
+| Start-up, en tied high, vdd ramped in 1 us and 1 ms (own row) | at most 2.5 ms | 0.178 ms | slow_cold, 1 ms ramp | layout |
+| Start-up, vmid 1 ms after vdd (own row) | at most 2.5 ms | 0.520 ms | fast_hot | layout |
+| Start-up, vmid ramped over 1 ms and 5 ms (own row) | at most 2.5 ms | 0.353 ms | slow_cold, 1 ms ramp | layout |
+| Model f0 against the transistors | within 1 % | not measured: no model yet | | |
+| Sequencer bench, reset test, flow and slack | see the limits | not measured: not built yet | | |
 
-The rows not yet measured stand in signoff/pending with their reasons.
+The project's own rows on the blocks (the clock generator's non-overlap, early clearance,
+skew and power-down outputs, the OTA's gain at 0.6 and 1.2 V and its settling, the switch's
+on-resistance, the vmid detector's threshold and hysteresis) are all met in the same run; its
+record lists them. The rows not yet measured stand in signoff/pending with their reasons.
 
 The power-down figure rests on the kit's combined model set (libs.tech/combined), the one
 that signoff loads. With it the sequencer alone leaks 1.0 nA at ff, 1.98 V and 85 C, against
 6.0 nA with the older libs.tech/ngspice set in the same run, and the kit's hd Liberty implies
 about 19 nA at 85 C. Even the Liberty's figure leaves the 100 nA row a wide margin
 (runs/seq_leakage.md).
+
+## Layout
+
+layout/genbq_core.tcl (`make layout`) draws the core from the cells that their own scripts
+draw, with explicit coordinates. The capacitor grid is on top. Below it run the two net buses,
+then the two rows of switches with their phase and trim lines, and both OTAs along the bottom.
+
+![Layout of genbq_core](doc/figures/genbq_core_layout.png)
+
+- **Capacitors.** The ratio units of CA, CB, C3, C4, C5 and C6 share one 11 x 13 grid of
+  6.8 um cap_mim_m3_1 units whose assignment is point-symmetric about the centre (C4's odd
+  unit takes the centre cell), inside a ring of dummy units with both plates on vmid. The trim
+  units are split between a row above and a row below the grid, so every capacitor's centroid
+  is the grid's centre. The f0 LSB and the Q LSB are single units, so each stands at the middle
+  of its row. Top plates face the virtual-ground side.
+- **Top-plate nets.** Inside the grid each net has its own track in the channels between the
+  unit columns, with a vmid shield on both sides of every channel and a metal4 vmid line in
+  every gap between rows. The top-plate nets leave the grid through buses below it and the
+  bottom-plate nets through buses above it and down its right edge. Below the grid the
+  fourteen top-plate nets share one bus on the left, ordered upwards from the switch row as
+  c4t0 to c4t3, c6t0 to c6t3, c3r, c4r, c5r, c6r, vg2 and vg1, under a vmid track that spans
+  both buses. The driven nets (c3l to c6l, v1, vout, vin) have their own bus on the right,
+  with a vmid drop between the two. The switches on the early phases sit under the top-plate
+  bus and those on the late phases under the driven bus. OTA1's output v1 leaves to the left
+  and joins CA's bottom-plate bus above the grid, so no driven track crosses a top-plate one.
+  The extraction puts 0.038 fF in all between the signal nets and the top-plate nets
+  (runs/layout_genbq_core.md).
+- **OTAs.** The input pair is interdigitated with a dummy at each end, the 2 um ratio units
+  stand in one row between dummies, the folding sources are point-symmetric, and each OTA has
+  its own guard ring. OTA2 is OTA1 mirrored.
+
+The core measures 50,182 um2 (genbq_core.area_um2 of the CI run in runs/ci_278b51a.md), against
+0.04 mm2 planned; the grid alone is 170.8 x 164.5 um, because metal3 must stay 1.34 um from
+every capm it does not belong to. The picture is drawn by `make figures` from the layout of
+commit 278b51a.
 
 ## Ports
 
@@ -85,12 +132,19 @@ about 19 nA at 85 C. Even the Liberty's figure leaves the 100 nA row a wide marg
 ## Operation
 
 With en high, the bias starts within 1.24 us at the slowest corner (CI run in
-runs/ci_84609f7.md) and raises ok once its current is up and
-vmid is present. The sequencer holds both integrators in reset until it has seen three rising
-clock edges after ok, and releases them on a rising edge, which starts p1. en may be tied
-high while vdd comes up, and vmid may arrive after vdd; the integrators stay in reset until
-vmid exists. With en low the clock generator holds both phases low, every analog branch is
-off, and the reset switches short both integrating capacitors.
+runs/ci_278b51a.md) and raises ok once its current is up and vmid is present. The sequencer holds both integrators in reset until it has seen three
+rising clock edges after ok, and releases them on a rising edge, which starts p1. With en low
+the clock generator holds both phases low, every analog branch is off, and the reset switches
+short both integrating capacitors.
+
+vmid and vin must be applied after vdd, because vmid on a transmission gate forward-biases the
+pfet's well while vdd is low. en may be tied high while vdd comes up. ok needs vmid above
+0.40 of vdd, with 123 to 141 mV of hysteresis over the three corners (CI run in
+runs/ci_278b51a.md), so the integrators stay in reset until vmid exists. The start-up benches cover enable with everything present, vdd ramped in 1 us and in
+1 ms with en tied high and vmid following, vmid applied 1 ms after vdd, and vmid ramped behind
+vdd over 1 ms and over 5 ms. Start-up is counted from enable, or from the later of vdd and
+vmid at their values, to the later of the release and the output's last entry into the 2 mV
+band.
 
 `python3 scripts/capacitors.py` prints the trim steps of the realised H(z) with the nominal
 capacitor values (no transistors): the f0 code moves f0 by 0.81 to 0.95 % a step, from -7.0 %
@@ -103,24 +157,37 @@ scripts/trim_codes.py).
 
 ## Building and testing
 
-The tools come from the machine: ngspice 45, xschem, Yosys, Magic and netgen, the sky130A
-kit under PDK_ROOT, and Python 3 with numpy, scipy and pytest (requirements.txt). The
+The tools come from the machine: ngspice 45, xschem, Yosys, Magic, netgen and KLayout, the
+sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy and pytest (requirements.txt). The
 project also needs `signoff`, the sign-off command of this machine, which judges every
 figure against the specification's limits. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in
 signoff/pending.
+
+`make` builds everything from source: the schematic netlists, the synthesised sequencer, the
+drawn cells and the core's layout in build/layout, Magic's extraction of the core and the OTA
+with their fingers merged, and the loop bench's loads from the core's extraction.
 
 The main bench, the tone response at typical:
 
     make tone
 
 The tests, as CI runs them (pytest, then `signoff run` on every configuration in signoff/,
-then the list of open items):
+side by side, then the list of open items):
 
     make test
 
-`.ci/run` installs what these use and calls `make test`. Single benches run at one corner
-with `signoff sim signoff/genbq.toml BENCH --corner tt`.
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/genbq.toml | models | every row of the specification and the project's own rows, on the whole circuit |
+| signoff/genbq_core.toml | analog | DRC, LVS and extraction of the core, and its centre frequency alone on bench phases (core_tone) |
+| signoff/genbq_ota.toml | analog | DRC, LVS and extraction of the OTA, and the worse phase margin of both integrator loops |
+
+`.ci/run` installs what these use, calls `make test` and prints its CPU time. Single benches
+run at one corner with `signoff sim signoff/genbq.toml BENCH --corner tt`. `make crossings`
+runs each block's shortest bench at the corners beyond the specification's three, and
+`make figures` draws the layout picture (with the Python that has KLayout's module,
+$PYTHON_EXE).
 
 ## Documents
 
