@@ -23,16 +23,7 @@ set grid_pins [frame layout/genbq_capgrid.tcl pins]
 proc at {frame pin} { return [lindex [dict get $frame $pin] 0] }
 
 # DRAWING
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source layout/drawing.tcl
 
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.23}] [expr {$x + 0.14}] [expr {$y + 0.23}]
@@ -86,10 +77,30 @@ proc track_y {net} {
     if {$net eq "vmid"} { return $::y_vmid }
     error "no track for $net"
 }
+set driven_gates {p1 p1b p2 p2b}
 proc gate_y {net} {
     set index [lsearch $::top_gates $net]
-    if {$index < 0} { error "no gate line for $net" }
-    return [expr {$::y_gate0 + $index * $::pitch}]
+    if {$index >= 0} { return [expr {$::y_gate0 + $index * $::pitch}] }
+    set index [lsearch $::driven_gates $net]
+    if {$index >= 0} { return [expr {$::y_row - 0.8 - $index * $::pitch}] }
+    error "no gate line for $net"
+}
+
+# A metal2 drop from a stub to a track or gate line, and the via onto it
+proc drop_to {x y_from y_to} {
+    m2_drop $x $y_from $y_to
+    via2 $x $y_to
+}
+
+# A switch of a row: a and b up to their bus tracks, on and onb down to their gate lines
+proc row_switch {x net_a net_b net_on net_onb} {
+    put_cell genbq_tg $x $::y_row
+    foreach pin {a b} net [list $net_a $net_b] {
+        drop_to [expr {$x + [at $::tg $pin]}] [expr {$::y_row + $::row_height}] [track_y $net]
+    }
+    foreach pin {on onb} net [list $net_on $net_onb] {
+        drop_to [expr {$x + [at $::tg $pin]}] $::y_row [gate_y $net]
+    }
 }
 
 # OTA1 sits with its vmid input just left of the grid's first top-plate pin; OTA2, mirrored,
@@ -151,24 +162,12 @@ foreach entry $row {
     lassign $entry kind first second third fourth
     if {$kind eq "inv"} {
         put_cell genbq_inv $x $y_row
-        m2_drop [expr {$x + [at $inv in]}] [gate_y $first] $y_row
-        via2 [expr {$x + [at $inv in]}] [gate_y $first]
-        m2_drop [expr {$x + [at $inv out]}] [gate_y $second] $y_row
-        via2 [expr {$x + [at $inv out]}] [gate_y $second]
+        drop_to [expr {$x + [at $inv in]}] $y_row [gate_y $first]
+        drop_to [expr {$x + [at $inv out]}] $y_row [gate_y $second]
         set x [expr {$x + [dict get $inv width]}]
         continue
     }
-    put_cell genbq_tg $x $y_row
-    foreach pin {a b} net [list $first $second] {
-        set xp [expr {$x + [at $tg $pin]}]
-        m2_drop $xp [expr {$y_row + $row_height}] [track_y $net]
-        via2 $xp [track_y $net]
-    }
-    foreach pin {on onb} net [list $third $fourth] {
-        set xp [expr {$x + [at $tg $pin]}]
-        m2_drop $xp [gate_y $net] $y_row
-        via2 $xp [gate_y $net]
-    }
+    row_switch $x $first $second $third $fourth
     set x [expr {$x + [dict get $tg width]}]
 }
 set x_row_end $x
@@ -193,8 +192,7 @@ foreach reset $resets {
     }
     foreach pin {on onb} net {rst rstb} {
         set xp [expr {$xr + [at $tg $pin]}]
-        m2_drop $xp $top [gate_y $net]
-        via2 $xp [gate_y $net]
+        drop_to $xp $top [gate_y $net]
         set x_reset_end [expr {max($x_reset_end, $xp)}]
     }
 }
@@ -206,14 +204,8 @@ foreach net $top_gates {
 }
 
 # OTA PINS TO THE BUSES
-foreach {pin net} {inn vg1 inp vmid} {
-    m2_drop $ota1($pin) $ota_height [track_y $net]
-    via2 $ota1($pin) [track_y $net]
-}
-foreach {pin net} {inn vg2 inp vmid out vout} {
-    m2_drop $ota2($pin) $ota_height [track_y $net]
-    via2 $ota2($pin) [track_y $net]
-}
+foreach {pin net} {inn vg1 inp vmid} { drop_to $ota1($pin) $ota_height [track_y $net] }
+foreach {pin net} {inn vg2 inp vmid out vout} { drop_to $ota2($pin) $ota_height [track_y $net] }
 m2_drop $ota1(out) $ota_height [expr {$y_channel + 0.14}]
 via2 $ota1(out) $y_channel
 
@@ -222,31 +214,17 @@ set driven_row {
     {c3l vin p1 p1b} {c3l vmid p2 p2b} {c4l vout p1 p1b} {c4l vmid p2 p2b}
     {c5l v1 p1 p1b} {c5l vmid p2 p2b} {c6l vout p2 p2b} {c6l vmid p1 p1b}
 }
-set driven_gates {p1 p1b p2 p2b}
 set driven_first [dict get $grid_pins vmid]
 set x_drow [expr {$driven_first - 2.0 - [llength $driven_row] * [dict get $tg width]}]
 set x $x_drow
 foreach entry $driven_row {
-    lassign $entry net_a net_b net_on net_onb
-    put_cell genbq_tg $x $y_row
-    foreach pin {a b} net [list $net_a $net_b] {
-        set xp [expr {$x + [at $tg $pin]}]
-        m2_drop $xp [expr {$y_row + $row_height}] [track_y $net]
-        via2 $xp [track_y $net]
-    }
-    foreach pin {on onb} net [list $net_on $net_onb] {
-        set xp [expr {$x + [at $tg $pin]}]
-        set yg [expr {$y_row - 0.8 - [lsearch $driven_gates $net] * $pitch}]
-        m2_drop $xp $yg $y_row
-        via2 $xp $yg
-    }
+    row_switch $x {*}$entry
     set x [expr {$x + [dict get $tg width]}]
 }
 set x_drow_end $x
 foreach net $driven_gates {
-    set yg [expr {$y_row - 0.8 - [lsearch $driven_gates $net] * $pitch}]
-    m3_track $yg $x_drow $x_drow_end
-    pin_label $net metal3 $x_drow $yg
+    m3_track [gate_y $net] $x_drow $x_drow_end
+    pin_label $net metal3 $x_drow [gate_y $net]
 }
 
 # GRID PINS TO THE BUSES
@@ -257,8 +235,7 @@ dict for {net x} $grid_pins {
     rect metal3 [expr {$x - 0.2 + 2 * $shift}] [expr {$y_grid - 0.6}] [expr {$x + 0.2 + $shift}] [expr {$y_grid + 0.5}]
     set x [expr {$x + $shift}]
     via2 $x [expr {$y_grid - 0.3}]
-    m2_drop $x [track_y $net] [expr {$y_grid - 0.3}]
-    via2 $x [track_y $net]
+    drop_to $x [expr {$y_grid - 0.3}] [track_y $net]
     dict set grid_pins $net $x
 }
 

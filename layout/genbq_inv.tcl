@@ -1,32 +1,7 @@
 # Row cell: width, height and pin stubs (x of each metal2 stub, edge where it ends), in um
 set genbq_inv_frame {width 2.0 height 5.2 in {0.90 bottom} out {1.395 bottom}}
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name center $layer
-    port make
-}
-
-proc tap_strip {diff contact width y1 y2} {
-    rect $diff 0 $y1 $width $y2
-    set yc [expr {($y1 + $y2) / 2.0}]
-    rect locali 0 [expr {$yc - 0.085}] $width [expr {$yc + 0.085}]
-    for {set x 0.3} {$x < $width - 0.2} {set x [expr {$x + 0.56}]} {
-        rect $contact [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-        rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-    }
-}
+source layout/drawing.tcl
 
 set width [dict get $genbq_inv_frame width]
 set height [dict get $genbq_inv_frame height]
