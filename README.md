@@ -28,7 +28,7 @@ on pins.
 |---|---|---|---|
 | genbq | netlist/genbq.spice | | top level: the four blocks below |
 | genbq_core | netlist/genbq_core.spice | layout/genbq_core.tcl | two OTAs, every switch, reset and trim switches, trim inverters |
-| capacitor arrays | netlist/genbq_caps.spice | layout/genbq_capgrid.tcl | identical cap_mim_m3_1 units, both written from scripts/capacitors.py |
+| capacitor arrays | netlist/genbq_caps.spice | layout/genbq_capgrid.tcl | identical cap_mim_m3_1 units; scripts/capacitors.py writes the netlist and the grid's placement map |
 | genbq_ota | xschem/genbq_ota.sch | layout/genbq_ota.tcl | single-ended folded cascode, nfet lvt input pair |
 | genbq_tg | xschem/genbq_tg.sch | layout/genbq_tg.tcl | lvt transmission gate |
 | trim inverter | in netlist/genbq_core.spice | layout/genbq_inv.tcl | long-channel inverter for each trim bit |
@@ -193,5 +193,6 @@ $PYTHON_EXE).
 
 - doc/design_review.rst: the findings of the plan's review and what covers each.
 - doc/design_notes.md: design failures met on the way, with cause and fix.
-- runs/: recorded runs and their CPU times.
+- runs/: recorded runs and their CPU times (CI, crossings, the extracted coupling, the own rows, the sequencer's leakage).
+- doc/figures/: the layout picture, drawn by `make figures`.
 - signoff/pending: every row, part and planted fault not yet met or built, with its reason.
