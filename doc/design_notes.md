@@ -22,9 +22,9 @@ the schematic at tt unless it says otherwise.
   stopped it: 12 of 12 tone runs at tt and slow_cold with five samples each kept their
   state. They cost about 1.5 times the run time, and the THD figure, which had been limited
   by the solver's accuracy, reads about 14 dB lower. KLU and a step cap of 0.25 us alone did
-  not help; a 50 ns cap did but tripled the time. The clocked benches keep the 0.25 us cap.
-  Every post script fails a run whose integrator reset is released more than once, so a
-  flip can't pass unseen.
+  not help; a 50 ns cap did but tripled the time. The cause was found later, and its fix
+  replaced the tight tolerances (see CI time below). Every post script fails a run whose
+  integrator reset is released more than once, so a flip can't pass unseen.
 - **Measures evaluated twice.** signoff's run evaluates `.meas` cards a second time, where
   `param` measures fail. Derived figures are computed in `.control` or in the Python posts.
 
@@ -168,9 +168,25 @@ run with `signoff sim` on a copy of signoff/genbq.toml that gives genbq_ota its 
   stops after 14 cycles (five whole cycles in the window, 0.88 ms of ring-down for the fit).
 ## CI time
 
-- **Flops flipped after failed Newton steps, and the tight tolerances that held them cost 1.5 times.** Debug prints in a rebuilt ngspice 45 placed the failures in OTA1's folded cascode 0.6 to 2.3 us after a clock edge, with steps of 80 to 250 ns. This ngspice is built with its predictor, so the retry after a failed step starts from the failed iterate, and the flops' reset input had been driven to hundreds of volts there. The bench clock now has flat breakpoints every 125 ns from 0.25 to 3 us after each edge and over the first 31 us, and every bench runs Gear at the default tolerances. The post scripts still fail a run whose reset is released more than once.
-- **THD at the solver's floor.** At the default tolerances the tone bench read -63.8 dBc at tt, against -81.3 dBc at reltol 1e-4 and -81.6 dBc with the old abstol and vntol too. The run without mismatch, which carries the THD row, sets reltol 1e-4 (281 CPU s against 159 s). f0, Q and gain moved by under 0.1 % between the two, so the mismatch samples stay at the default. Start-up at slow_cold read 0.32386 and 0.88636 ms against 0.32387 and 0.88636 ms with the tight set, and select 19.097 dB against 19.095 dB.
-- **Leakage bench spent its time on clock breakpoints.** The held clock still carried the PWL source's breakpoints for the whole record. The bench now takes a clock of nine periods. A 300 ms record at fast_hot showed floating nodes of the disabled core drifting for about 30 ms (1.51 nA at 3 ms, 1.58 nA from 30 ms on), so the current is averaged from 50 to 60 ms, at about 20 CPU s a run against 155 s.
+- **Flops flipped after failed Newton steps, and the tight tolerances that held them cost 1.5
+  times.** Debug prints in a rebuilt ngspice 45 placed the failures in OTA1's folded cascode
+  0.6 to 2.3 us after a clock edge, with steps of 80 to 250 ns. This ngspice is built with its
+  predictor, so the retry after a failed step starts from the failed iterate, and the flops'
+  reset input had been driven to hundreds of volts there. The bench clock now has flat
+  breakpoints every 125 ns from 0.25 to 3 us after each edge and over the first 31 us, and
+  every bench runs Gear at the default tolerances. The post scripts still fail a run whose
+  reset is released more than once.
+- **THD at the solver's floor.** At the default tolerances the tone bench read -63.8 dBc at
+  tt, against -81.3 dBc at reltol 1e-4 and -81.6 dBc with the old abstol and vntol too. The
+  run without mismatch, which carries the THD row, sets reltol 1e-4 (281 CPU s against 159 s).
+  f0, Q and gain moved by under 0.1 % between the two, so the mismatch samples stay at the
+  default. Start-up at slow_cold read 0.32386 and 0.88636 ms against 0.32387 and 0.88636 ms
+  with the tight set, and select 19.097 dB against 19.095 dB.
+- **Leakage bench spent its time on clock breakpoints.** The held clock still carried the PWL
+  source's breakpoints for the whole record. The bench now takes a clock of nine periods. A
+  300 ms record at fast_hot showed floating nodes of the disabled core drifting for about 30
+  ms (1.51 nA at 3 ms, 1.58 nA from 30 ms on), so the current is averaged from 50 to 60 ms, at
+  about 20 CPU s a run against 155 s.
 
 ## Core assembly
 
