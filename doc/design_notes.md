@@ -166,6 +166,7 @@ run with `signoff sim` on a copy of signoff/genbq.toml that gives genbq_ota its 
   harmonic fit's floor near -65 dBc, so the fit carries a sinusoid that decays with the
   fitted pole. Eleven tone cycles left only two whole cycles after 5 tau, so the tone now
   stops after 14 cycles (five whole cycles in the window, 0.88 ms of ring-down for the fit).
+
 ## CI time
 
 - **Flops flipped after failed Newton steps, and the tight tolerances that held them cost 1.5
@@ -174,7 +175,7 @@ run with `signoff sim` on a copy of signoff/genbq.toml that gives genbq_ota its 
   predictor, so the retry after a failed step starts from the failed iterate, and the flops'
   reset input had been driven to hundreds of volts there. The bench clock now has flat
   breakpoints every 125 ns from 0.25 to 3 us after each edge and over the first 31 us, and
-  every bench runs Gear at the default tolerances. The post scripts still fail a run whose
+  every bench of the whole circuit runs Gear at the default tolerances. The post scripts still fail a run whose
   reset is released more than once.
 - **THD at the solver's floor.** At the default tolerances the tone bench read -63.8 dBc at
   tt, against -81.3 dBc at reltol 1e-4 and -81.6 dBc with the old abstol and vntol too. The
