@@ -168,3 +168,15 @@ power 103 s, core_tone 88 s (3), clkgen 56 s (3), loop 34 s (6, both configurati
 | loop | tt | 4.7 |
 
 80 runs, 10732 s of analysis in all; 0 without a time; 8 cores here.
+
+## The commits after it
+
+The commits after 278b51a change documents and the layout scripts' structure (shared drawing
+procedures, one procedure for a switch of either row). A layer XOR of genbq_tg, genbq_inv and
+genbq_core against this run's GDS found no difference. On a clean clone of 6dbad21 with an
+empty HOME, `make all`, pytest (65 passed), `signoff run` of genbq_core and genbq_ota (both
+SIGNOFF PASS) and `signoff run signoff/genbq.toml --only faults -j 4` were run. The last ran
+the whole spec on a clean copy before planting the bias fault (2146 s of wall time) and found
+the fault; that copy's figures equal the table above. The merged netlists of the core and the
+OTA and the loop bench's loads were byte for byte those of this run. The whole .ci/run was not
+repeated.
