@@ -233,12 +233,14 @@ short both integrating capacitors.
 
 vmid and vin must be applied after vdd, because vmid on a transmission gate forward-biases the
 pfet's well while vdd is low. en may be tied high while vdd comes up. ok needs vmid above
-0.40 of vdd, with 133 to 148 mV of hysteresis over the three corners (CI run in
-runs/ci_5d2d419.md), so the integrators stay in reset until vmid exists. The start-up benches cover enable with everything present, vdd ramped in 1 us and in
-1 ms with en tied high and vmid following, vmid applied 1 ms after vdd, and vmid ramped behind
-vdd over 1 ms and over 5 ms. Start-up is counted from enable, or from the later of vdd and
-vmid at their values, to the later of the release and the output's last entry into the 2 mV
-band.
+0.40 of vdd, so the integrators stay in reset until vmid exists. With vmid ramped at about
+11 mV/us, ok rises and falls again at trip points 133 to 148 mV apart over the three corners
+(bias bench, CI run in runs/ci_5d2d419.md); that figure includes the detector's delay, so the
+static hysteresis is smaller. The start-up benches cover enable with everything present, vdd
+ramped in 1 us and in 1 ms with en tied high and vmid following, vmid applied 1 ms after vdd,
+and vmid ramped behind vdd over 1 ms and over 5 ms. Start-up is counted from enable, or from
+the later of vdd and vmid at their values, to the later of the release and the output's last
+entry into the 2 mV band.
 
 ### Clock phases
 

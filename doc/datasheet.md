@@ -137,6 +137,11 @@ Every row is met.
 
 Figures from the CI run of commit 5d2d419 (runs/ci_5d2d419.md). Typical is the value at tt without mismatch, or the mean of the five tt samples where the row has samples, and is left empty where the row has several conditions at tt.
 
+`bias_vmid_hysteresis` is the difference of the vmid at which ok rises and the vmid at which it
+falls again while the bias bench ramps vmid from 0 to 0.9 V and back, each way in 80 us through
+1 kOhm (about 11 mV/us). At that rate the detector's delay adds to both trip points, so the
+figure is larger than the static hysteresis, which was not measured.
+
 ## Trim
 
 The tester applies the 3.4 kHz tone at 27 C and 1.8 V, takes the tone at each falling clk edge
@@ -205,13 +210,19 @@ OTA2 on its integrating phase is the largest single share (213 uV rms at tt), th
 
 ## Area
 
-| Block | Area |
+| Cell | Area |
 |---|---|
-| genbq_core (both OTAs, every switch, the capacitor arrays) | 50,182 um2 |
-| genbq_ota | 3,230 um2 |
+| genbq (the macro: every block below and the top wires) | 44,419 um2 (156.79 x 283.3 um) |
+| genbq_core (both OTAs, every switch, the capacitor arrays) | 34,149 um2 |
+| genbq_ota (each of the two in the core) | 2,648 um2 |
+| genbq_bias | 4,711 um2 |
+| genbq_clkgen | 1,403.9 um2 |
+| genbq_seq (the sequencer, routed by the kit's OpenROAD flow) | 247.7 um2 (10.12 x 24.48 um die) |
 
-The bias, the clock generator and the sequencer are not drawn yet. The sequencer through the
-kit's OpenROAD flow fits a 50 x 50 um die (runs/seq_flow.md).
+The areas of the macro, the core, the OTA, the bias and the clock generator are those that
+signoff printed in the CI run of commit 23eb5c4 (runs/ci_23eb5c4.md). The sequencer's is the
+die that its flow configuration sets (flow/config.mk, runs/seq_flow.md), which signoff does not
+print.
 
 ![Layout of genbq_core](figures/genbq_core_layout.png)
 
