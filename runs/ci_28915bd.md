@@ -17,7 +17,7 @@ read about the difference:
   a run of the same deck beside it on two other cores (`signoff sim signoff/genbq.toml tone
   --corner tt --samples 2 -j 2`, pinned to cores 2 and 3), each with 357,586 Newton iterations.
   The trim record of c80eb01, on the same macro netlist and the same deck at the same codes, gives
-  672 s. The same work took 1.2 to 1.8 times as long today as on the day of that record.
+  672 s. The same work took 1.2 to 1.8 times as long in this run and beside it as in that record.
 - ngspice's analysis time is wall time here: tone tt sample 1 reports 1,317 s, and its deck and
   log were written 1,338 s apart. Samples 1 and 2 (200,116 and 194,973 iterations) ran from
   14:52 UTC while the five block configurations shared the two cores, the last of which ended at
@@ -65,7 +65,7 @@ that record's datasheet table in every row. They are not copied here again.
 ## Time of each ngspice run
 
 ngspice's own analysis time from each run's log, written by scripts/run_times.py, with up to
-twelve runs sharing the two cores at the start and two at the end (the line below the table
+twelve jobs (ngspice, Magic, Netgen) sharing the two cores at the start and two at the end (the line below the table
 counts the machine's cores, not the two that the run was pinned to). By bench, with the number
 of runs: tone 10106 s (16), startup_ramp 7261 s (15), startup 4255 s (15), bias 3261 s (8),
 leakage 2725 s (12), select 2171 s (3), clkgen 1456 s (6), core_tone 1194 s (3), loop 479 s (6),
